@@ -5,59 +5,13 @@
 Vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 xbias vdd 0 vg vgc ib_cas kumosc_bias
 
-* mirror load, 24 unit gates on each master, drains held 1.2 V below the supply
+* mirror load: the high range's fine units on each master, drains held 1.2 V below the supply
 Bheld held 0 v = max(v(vdd) - 1.2, 0)
 Vsenseg held drain_g 0
 Vsensec held drain_c 0
 Vcas ib_cas 0 1.0
-xloadg1 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg2 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg3 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg4 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg5 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg6 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg7 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg8 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg9 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg10 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg11 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg12 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg13 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg14 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg15 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg16 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg17 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg18 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg19 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg20 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg21 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg22 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg23 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadg24 drain_g vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc1 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc2 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc3 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc4 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc5 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc6 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc7 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc8 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc9 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc10 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc11 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc12 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc13 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc14 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc15 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc16 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc17 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc18 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc19 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc20 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc21 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc22 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc23 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
-xloadc24 drain_c vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
+xloadg drain_g vg vdd vdd sg13_hv_pmos w=37.2u l=30u ng=124
+xloadc drain_c vgc vdd vdd sg13_hv_pmos w=12u l=30u ng=40
 
 .options method=gear reltol=1e-4
 

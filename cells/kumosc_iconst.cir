@@ -72,20 +72,20 @@ MO2 sg13_hv_nmos IB_OTA2 NB VSS VSS w=1u l=20u
 MO3 sg13_hv_nmos IB_CTAT NB VSS VSS w=0.5u l=40u ; an eighth, extractor bias
 MO4 sg13_hv_nmos IB_CAS NB VSS VSS w=2u l=20u ; saturated down to 0.4 V
 # start-up
-MS1 sg13_hv_pmos S1 VSS VDD VDD w=0.15u l=50u ; six in series, 40 to 100 nA
-MS1b sg13_hv_pmos S2 VSS S1 VDD w=0.15u l=50u
-MS1c sg13_hv_pmos S3 VSS S2 VDD w=0.15u l=50u
-MS1d sg13_hv_pmos S4 VSS S3 VDD w=0.15u l=50u
-MS1e sg13_hv_pmos S5 VSS S4 VDD w=0.15u l=50u
-MS1f sg13_hv_pmos SU VSS S5 VDD w=0.15u l=50u
-CS cap_cmim SU VDD w=10u l=10u ; lifts SU on a fast ramp, before the chain does
+MS1 sg13_hv_pmos S1 VSS VDD VDD w=0.3u l=100u ; six in series, 40 to 100 nA, at the 0.3 um minimum width
+MS1b sg13_hv_pmos S2 VSS S1 VDD w=0.3u l=100u
+MS1c sg13_hv_pmos S3 VSS S2 VDD w=0.3u l=100u
+MS1d sg13_hv_pmos S4 VSS S3 VDD w=0.3u l=100u
+MS1e sg13_hv_pmos S5 VSS S4 VDD w=0.3u l=100u
+MS1f sg13_hv_pmos SU VSS S5 VDD w=0.3u l=100u
+CS cap_cmim SU VDD w=14u l=14u ; lifts SU on a fast ramp, before the chain does; sized for the 0.3 um chain
 MS2 sg13_hv_nmos SU VA VSS VSS w=80u l=1u ng=8 ; wide, so it lets go well below the final VA when cold
-MS3 sg13_hv_nmos VG SU VSS VSS w=0.15u l=40u ; pulls the master gate line low, weak to avoid an overshoot
+MS3 sg13_hv_nmos VG SU VSS VSS w=0.3u l=40u ; pulls the master gate line low, weak to avoid an overshoot
 MS4 sg13_hv_nmos VDD SU VOTA VSS w=1u l=2u
 MS5 sg13_hv_nmos VCI SU VSS VSS w=1u l=2u ; opens the branch cascodes before NB is up
 # start-up clamp
 MSC1 sg13_hv_nmos SU SU SC VSS w=0.5u l=20u ; two VGS on SU keep the VOTA floor below its final value
 MSC2 sg13_hv_nmos SC SC VSS VSS w=0.5u l=20u
 # OTA bias boost while starting
-MS7 sg13_hv_nmos IB_OTA1 SU VSS VSS w=0.15u l=40u
-MS8 sg13_hv_nmos IB_OTA2 SU VSS VSS w=0.15u l=40u
+MS7 sg13_hv_nmos IB_OTA1 SU VSS VSS w=0.3u l=40u
+MS8 sg13_hv_nmos IB_OTA2 SU VSS VSS w=0.3u l=40u

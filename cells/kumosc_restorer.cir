@@ -18,17 +18,25 @@ MIB sg13_hv_nmos xb TAPB VSS VSS w=10u l=0.45u ng=2
 MCA sg13_hv_nmos A ILIM xa VSS w=4u l=0.45u ; keeps the VDD swing off TAP
 MCB sg13_hv_nmos B ILIM xb VSS w=4u l=0.45u
 
-# node buffers
-MFA sg13_hv_nmos A ab VSS VSS w=0.3u l=1u ; finishes the fall of A once ab starts to rise; weaker than the lift
-MFB sg13_hv_nmos B bb VSS VSS w=0.3u l=1u ; as MFA
-MAN sg13_hv_nmos ab A VSS VSS w=0.15u l=4u ; weak, so the switching point sits high and the lift runs until A is nearly at VDD
+# node sensors
+MAN sg13_hv_nmos ab A VSS VSS w=0.3u l=8u ; weak, so the switching point sits high and the lift runs until A is nearly at VDD
 MAP sg13_hv_pmos ab A VDD VDD w=1u l=0.45u ; strong, so ab rises within ns as A falls
-MASN sg13_hv_nmos as ab VSS VSS w=0.5u l=0.45u
-MASP sg13_hv_pmos as ab VDD VDD w=1u l=0.45u
-MBN sg13_hv_nmos bb B VSS VSS w=0.15u l=4u ; as MAN
+MASN sg13_hv_nmos as ab VSS VSS w=1u l=0.45u ; low threshold, so the keeper is called while ab is still rising
+MASP sg13_hv_pmos as ab VDD VDD w=0.3u l=1u
+MBN sg13_hv_nmos bb B VSS VSS w=0.3u l=8u ; as MAN
 MBP sg13_hv_pmos bb B VDD VDD w=1u l=0.45u ; as MAP
-MBSN sg13_hv_nmos bs bb VSS VSS w=0.5u l=0.45u
-MBSP sg13_hv_pmos bs bb VDD VDD w=1u l=0.45u
+MBSN sg13_hv_nmos bs bb VSS VSS w=1u l=0.45u ; as MASN
+MBSP sg13_hv_pmos bs bb VDD VDD w=0.3u l=1u
+
+# fall keepers
+MKDAN sg13_hv_nmos kda as VSS VSS w=0.3u l=0.45u
+MKDAP sg13_hv_pmos kda as VDD VDD w=0.6u l=0.45u
+MFA sg13_hv_nmos A kda fa VSS w=0.3u l=1u ; finishes the fall of A; gated by a full-swing buffer, since a keeper on ab itself stopped ngspice
+MFA2 sg13_hv_nmos fa ka VSS VSS w=0.3u l=0.45u ; lets go as soon as the lift on A starts
+MKDBN sg13_hv_nmos kdb bs VSS VSS w=0.3u l=0.45u
+MKDBP sg13_hv_pmos kdb bs VDD VDD w=0.6u l=0.45u
+MFB sg13_hv_nmos B kdb fb VSS w=0.3u l=1u ; as MFA
+MFB2 sg13_hv_nmos fb kb VSS VSS w=0.3u l=0.45u
 
 # lift B after A falls
 MKBN1 sg13_hv_nmos kb ab kbm VSS w=1u l=0.45u

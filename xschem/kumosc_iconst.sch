@@ -341,49 +341,49 @@ C {lab_pin.sym} 3020 1000 0 1 {name=l244 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3060 1030 0 0 {name=l245 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3060 1000 0 0 {name=l246 sig_type=std_logic lab=VSS}
 T {saturated down to 0.4 V} 3100 980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3040 1160 0 0 {name=MS1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=50u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3040 1160 0 0 {name=MS1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=100u}
 C {lab_pin.sym} 3060 1190 0 0 {name=l247 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 3020 1160 0 1 {name=l248 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3060 1130 0 0 {name=l249 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3060 1160 0 0 {name=l250 sig_type=std_logic lab=VDD}
 T {start-up} 3000 1100 0 0 0.25 0.25 {}
-T {six in series, 40 to 100 nA} 3100 1140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3460 40 0 0 {name=MS1b model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=50u}
+T {six in series, 40 to 100 nA, at the 0.3 um minimum width} 3100 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 40 0 0 {name=MS1b model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=100u}
 C {lab_pin.sym} 3480 70 0 0 {name=l251 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 3440 40 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 10 0 0 {name=l253 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 3480 40 0 0 {name=l254 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3460 200 0 0 {name=MS1c model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=50u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 200 0 0 {name=MS1c model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=100u}
 C {lab_pin.sym} 3480 230 0 0 {name=l255 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 3440 200 0 1 {name=l256 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 170 0 0 {name=l257 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 3480 200 0 0 {name=l258 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3460 360 0 0 {name=MS1d model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=50u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 360 0 0 {name=MS1d model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=100u}
 C {lab_pin.sym} 3480 390 0 0 {name=l259 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 3440 360 0 1 {name=l260 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 330 0 0 {name=l261 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 3480 360 0 0 {name=l262 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3460 520 0 0 {name=MS1e model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=50u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 520 0 0 {name=MS1e model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=100u}
 C {lab_pin.sym} 3480 550 0 0 {name=l263 sig_type=std_logic lab=S5}
 C {lab_pin.sym} 3440 520 0 1 {name=l264 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 490 0 0 {name=l265 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 3480 520 0 0 {name=l266 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3460 680 0 0 {name=MS1f model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=50u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 680 0 0 {name=MS1f model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=100u}
 C {lab_pin.sym} 3480 710 0 0 {name=l267 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3440 680 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 650 0 0 {name=l269 sig_type=std_logic lab=S5}
 C {lab_pin.sym} 3480 680 0 0 {name=l270 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 3460 840 0 0 {name=CS model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {sg13g2_pr/cap_cmim.sym} 3460 840 0 0 {name=CS model=cap_cmim spiceprefix=X m=1 w=14u l=14u}
 C {lab_pin.sym} 3460 810 0 0 {name=l271 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3460 870 0 0 {name=l272 sig_type=std_logic lab=VDD}
-T {lifts SU on a fast ramp, before the chain does} 3520 820 0 0 0.18 0.18 {}
+T {lifts SU on a fast ramp, before the chain does; sized for the 0.3 um chain} 3520 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1000 0 0 {name=MS2 model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=80u l=1u}
 C {lab_pin.sym} 3480 970 0 0 {name=l273 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3440 1000 0 1 {name=l274 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 3480 1030 0 0 {name=l275 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 1000 0 0 {name=l276 sig_type=std_logic lab=VSS}
 T {wide, so it lets go well below the final VA when cold} 3520 980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1160 0 0 {name=MS3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.15u l=40u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1160 0 0 {name=MS3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
 C {lab_pin.sym} 3480 1130 0 0 {name=l277 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 3440 1160 0 1 {name=l278 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3480 1190 0 0 {name=l279 sig_type=std_logic lab=VSS}
@@ -412,13 +412,13 @@ C {lab_pin.sym} 3900 490 0 0 {name=l293 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 3860 520 0 1 {name=l294 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 3900 550 0 0 {name=l295 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3900 520 0 0 {name=l296 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 680 0 0 {name=MS7 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.15u l=40u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 680 0 0 {name=MS7 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
 C {lab_pin.sym} 3900 650 0 0 {name=l297 sig_type=std_logic lab=IB_OTA1}
 C {lab_pin.sym} 3860 680 0 1 {name=l298 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3900 710 0 0 {name=l299 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3900 680 0 0 {name=l300 sig_type=std_logic lab=VSS}
 T {OTA bias boost while starting} 3840 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 840 0 0 {name=MS8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.15u l=40u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 840 0 0 {name=MS8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
 C {lab_pin.sym} 3900 810 0 0 {name=l301 sig_type=std_logic lab=IB_OTA2}
 C {lab_pin.sym} 3860 840 0 1 {name=l302 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3900 870 0 0 {name=l303 sig_type=std_logic lab=VSS}
