@@ -29,9 +29,6 @@ ROW = 160
 PER_COLUMN = 8
 
 
-ARRAY = re.compile(r"^(\w+)\[(\d+):(\d+)\]$")
-
-
 class CellError(Exception):
     pass
 
@@ -65,16 +62,8 @@ def parse(text):
             if not equals:
                 raise CellError(f"line {number}: '{word}' is no key=value")
             params[key] = value
-        # NAME[1:44] types out 44 identical devices, NAME1 to NAME44
-        array = ARRAY.match(name)
-        names = [name] if not array else \
-            [f"{array[1]}{k}" for k in range(int(array[2]), int(array[3]) + 1)]
-        if not names:
-            raise CellError(f"line {number}: empty array {name}")
-        for index, each in enumerate(names):
-            devices.append({"name": each, "model": model, "nets": nets, "params": params,
-                            "comment": comment.strip() if index == 0 else "",
-                            "group": group if index == 0 else None})
+        devices.append({"name": name, "model": model, "nets": nets, "params": params,
+                        "comment": comment.strip(), "group": group})
         group = None
     if not ports:
         raise CellError("no .ports line")
