@@ -5,13 +5,22 @@ CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 SCHEMATICS := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all schematics netlists test typical clean
+.PHONY: all schematics netlists gds test typical clean
 
 all: netlists
 
 schematics: $(SCHEMATICS)
 
 netlists: $(NETLISTS)
+
+# layouts: one KLayout script per drawn block, GDS in build/gds
+PYTHON_EXE ?= python3
+LAYOUTS := $(basename $(notdir $(wildcard layout/kumosc_*.py)))
+gds: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 xschem/%.sch xschem/%.sym: cells/%.cir tools/cir2sch.py
 	python3 tools/cir2sch.py $< xschem
