@@ -18,8 +18,8 @@ Vsupply vsrc 0 {vdd}
 * a 1 ns charge pulse into one ring node breaks the DC balance point
 Ikick 0 xdut.xring.n1 PULSE(0 2u 10n 1n 1n 1n 1)
 
-* The period is within 0.1% of its final value two periods after the kick at tt, so
-* five periods of settling are ample. The window holds ten periods down to 0.75 MHz
-* and 3 MHz.
-.csparam tsettle={5u - range*2.5u}
-.csparam twindow={14u - range*10.4u}
+* The period is within 100 ppm of its final value two periods after the kick in the low
+* range and six in the high range, at tt, ss and ff. The window holds six periods down to
+* 0.77 MHz and 2.9 MHz.
+.csparam tsettle={3u - range*1.5u}
+.csparam twindow={7.8u - range*5.73u}

@@ -100,7 +100,7 @@ def test_frequency_known_wave(tmp_path, duty):
     assert values["swing_pct"] == pytest.approx(3.2 / 3.3 * 100, abs=0.05)
 
 
-def test_frequency_uses_last_ten_periods(tmp_path):
+def test_frequency_uses_last_six_periods(tmp_path):
     slow = steady(0.5, count=6)
     fast = slow[-1] + 2e-6 + np.arange(11) * 1e-6
     write_clock(tmp_path / "clk.txt", np.concatenate([slow, fast]), 0.5)
@@ -156,7 +156,7 @@ def test_latch_missing_or_garbled(tmp_path):
 def test_latch_too_few_pulses(tmp_path):
     rising = steady(4.0)
     write_clock(tmp_path / "clk.txt", rising, 0.5)
-    write_latch(tmp_path / "latch.txt", rising[:9], 10e-9, rising[:9] + 117e-9, 10e-9)
+    write_latch(tmp_path / "latch.txt", rising[:5], 10e-9, rising[:5] + 117e-9, 10e-9)
     assert_fails("frequency", tmp_path)
 
 
@@ -270,7 +270,7 @@ def test_malformed_file(tmp_path, text):
 
 
 def test_too_few_periods(tmp_path):
-    write_clock(tmp_path / "clk.txt", steady(1.0, count=10), 0.5)
+    write_clock(tmp_path / "clk.txt", steady(1.0, count=6), 0.5)
     assert_fails("frequency", tmp_path)
 
 

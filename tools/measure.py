@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 PERIODS = 10
+STEADY_PERIODS = 6
 SETTLE_TOLERANCE = 0.02
 FINAL_PERIODS = 5
 HYSTERESIS = 0.1
@@ -77,7 +78,7 @@ def crossings(time, clk, vdd):
     return edge[rising], edge[~rising]
 
 
-def last_periods(time, clk, vdd, count=PERIODS):
+def last_periods(time, clk, vdd, count=STEADY_PERIODS):
     """Rising edges bounding the last `count` full periods, and the falling edge inside each."""
     rise, fall = crossings(time, clk, vdd)
     if rise.size < count + 1:
@@ -91,7 +92,7 @@ def clock(time, clk, vdd):
     """Frequency in MHz, duty cycle and swing in percent over the last full periods."""
     rise, fall = last_periods(time, clk, vdd)
     span = rise[-1] - rise[0]
-    freq_mhz = PERIODS / span * 1e-6
+    freq_mhz = (rise.size - 1) / span * 1e-6
     duty_pct = np.sum(fall - rise[:-1]) / span * 100
 
     high_times = (rise[:-1, None] + (fall - rise[:-1])[:, None] * PLATEAU).ravel()
@@ -120,8 +121,8 @@ def latch(time, columns, vdd):
     """
     pulses = [active_low_pulses(time, line, vdd) for line in columns]
     for name, (start, end) in zip(("set", "reset"), pulses):
-        if start.size < PERIODS:
-            raise MeasureError(f"only {start.size} whole {name} pulses, {PERIODS} needed")
+        if start.size < STEADY_PERIODS:
+            raise MeasureError(f"only {start.size} whole {name} pulses, {STEADY_PERIODS} needed")
     (set_start, set_end), (reset_start, reset_end) = pulses
     widths = np.concatenate([set_end - set_start, reset_end - reset_start])
     together = (np.minimum(set_end[:, None], reset_end[None, :])

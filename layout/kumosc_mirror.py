@@ -1,0 +1,304 @@
+# kumosc_mirror layout: fine output row, master-unit row, cascodes, range driver and capacitors
+import os
+import sys
+
+pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [pdk, pdk + "/pycell4klayout-api/source/python"]
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("kumosc_mirror")
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "m5": (67, 0),
+    "tm1": (126, 0), "m1text": (8, 25), "m2text": (10, 25),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, nm(x), nm(y))))
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def via1(x, y):
+    rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    rect("m2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+def via2(x, y):
+    rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect("m2", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    rect("m3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+def poly_contact(x, y):
+    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect("m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
+
+def m3_drop(x, y_from, y_to):
+    """M1 at y_from up to M3, down or up to the M2 track at y_to."""
+    via1(x, y_from)
+    via2(x, y_from)
+    rect("m2", x - 0.2, y_from - 0.2, x + 0.2, y_from + 0.2)
+    rect("m3", x - 0.1, min(y_from, y_to) - 0.105, x + 0.1, max(y_from, y_to) + 0.105)
+    via2(x, y_to)
+
+
+def label(name, kind, x, y):
+    top.shapes(layer[kind]).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
+
+
+# upper channel tracks, drawn at the end from the pins collected on them
+TRACKS = ["VRING", "ILIM", "VCAS", "CGR", "RANGE_S", "RANGE_B", "DDP", "NBIAS", "DDN", "RANGE", "IB_CAS"]
+track_y = {net: 44.6 + 0.8 * index for index, net in enumerate(TRACKS)}
+track_x = {net: [] for net in TRACKS}
+
+
+def to_track(net, x, y):
+    m3_drop(x, y, track_y[net])
+    track_x[net].append(x)
+
+
+def stub_to_track(net, x, y):
+    rect("m1", x - 0.105, y, x + 0.105, track_y[net])
+    via1(x, track_y[net])
+    track_x[net].append(x)
+
+
+# fine output row
+# Every slot holds one 0.3u/30u unit, turned so that source is at the bottom and drain at
+# the top. Low-range units take every fourth slot and the CTAT units are spread evenly
+# within each range, so a gradient along the row moves the constant and CTAT shares together.
+FINE_PITCH = 1.1
+FINE_GATE = {"VG": 14.0, "VGC": 16.0}
+LOWER = {"DL": 31.4, "DH": 32.2, "VB1": 31.4, "DIL": 32.2, "DIH": 33.0, "DDP": 33.8, "NBIAS": 34.6}
+DUMMIES = 2
+
+
+def fine_pattern():
+    slots = []
+    low = high = 0
+    for index in range(164):
+        if index % 4 == 2:
+            ctat = (low * 10 + 5) // 41 != ((low + 1) * 10 + 5) // 41
+            low += 1
+            slots.append(("DL", "VGC" if ctat else "VG"))
+        else:
+            ctat = (high * 30 + 15) // 123 != ((high + 1) * 30 + 15) // 123
+            high += 1
+            slots.append(("DH", "VGC" if ctat else "VG"))
+    return slots
+
+
+def turned_unit(x, width, length):
+    """Places a one-finger pmosHV turned by 90 degrees with its active area from x to x + width."""
+    place(pcell("pmosHV", w=f"{width}u", l=f"{length}u", ng=1), x + width, 0, rotation=1)
+
+
+def gate_tab(x, width, y):
+    rect("poly", x + width, y - 0.15, x + width + 0.37, y + 0.15)
+    poly_contact(x + width + 0.22, y)
+
+
+slots = [("VDD", "VDD")] * DUMMIES + fine_pattern() + [("VDD", "VDD")] * DUMMIES
+unit_cell = pcell("pmosHV", w="0.3u", l="30u", ng=1)
+for index, (drain, gate) in enumerate(slots):
+    x = index * FINE_PITCH
+    place(unit_cell, x + 0.3, 0, rotation=1)
+    rect("m1", x + 0.045, -0.4, x + 0.255, 0.23)
+    if drain == "VDD":
+        # dummy: gate, source and drain all on VDD
+        gate_tab(x, 0.3, 1.0)
+        rect("m1", x + 0.045, 0, x + 0.255, 30.61)
+        rect("m1", x + 0.255, 0.82, x + 0.52, 1.18)
+        continue
+    gate_tab(x, 0.3, FINE_GATE[gate])
+    via1(x + 0.52, FINE_GATE[gate])
+    rect("m1", x + 0.045, 30.45, x + 0.255, LOWER[drain])
+    via1(x + 0.15, LOWER[drain])
+fine_end = len(slots) * FINE_PITCH
+rect("m2", -0.2, FINE_GATE["VGC"] - 0.2, fine_end, FINE_GATE["VGC"] + 0.2)
+for net in ("DL", "DH"):
+    rect("m2", 0.5, LOWER[net] - 0.2, fine_end - 0.5, LOWER[net] + 0.2)
+
+# master-unit row: 2u/25u units beside the fine row, on the same gate line and VDD bar
+MASTER_X = fine_end + 1.2
+MASTER_PITCH = 3.2
+masters = [("MB1", "VB1"), ("MIH1", "DIH"), ("MIL1", "DIL"), ("MIH2", "DIH"),
+           ("MIH3", "DIH"), ("MDP1", "DDP"), ("MDB", "NBIAS")]
+master_drain_x = {}
+for index, (name, drain) in enumerate(masters):
+    x = MASTER_X + index * MASTER_PITCH
+    place(pcell("pmosHV", w="2u", l="25u", ng=1), x + 2.0, 0, rotation=1)
+    rect("m1", x + 0.895, -0.4, x + 1.105, 0.23)
+    rect("m1", x + 0.895, 25.45, x + 1.105, LOWER[drain])
+    via1(x + 1.0, LOWER[drain])
+    master_drain_x.setdefault(drain, []).append(x + 1.0)
+    if name == "MB1":
+        # diode: gate tab joined to the drain on Metal1
+        gate_tab(x, 2.0, 20.0)
+        rect("m1", x + 2.09, 20.0, x + 2.35, 25.61)
+        rect("m1", x + 1.0, 25.45, x + 2.35, 25.61)
+    else:
+        gate_tab(x, 2.0, FINE_GATE["VG"])
+        via1(x + 2.22, FINE_GATE["VG"])
+master_end = MASTER_X + len(masters) * MASTER_PITCH
+rect("m2", -0.2, FINE_GATE["VG"] - 0.2, master_end, FINE_GATE["VG"] + 0.2)
+for net in ("VB1", "DIL", "DIH", "DDP", "NBIAS"):
+    rect("m2", MASTER_X + 0.5, LOWER[net] - 0.2, master_end - 0.5, LOWER[net] + 0.2)
+
+# n-well ties on VDD below the rows and above the lower channel
+TIE_LEFT = -2.5
+TIE_RIGHT = master_end + 0.5
+for y in (-1.3, 35.6):
+    place(pcell("ntap1", w=f"{TIE_RIGHT - TIE_LEFT:.2f}u", l="1u"), TIE_LEFT, y)
+    rect("m1", TIE_LEFT + 0.08, y + 0.05, TIE_RIGHT - 0.08, y + 0.95)
+rect("m1", TIE_LEFT + 0.08, -1.25, TIE_LEFT + 0.7, 36.55)
+rect("psd", -0.4, -0.18, master_end, 30.86)
+
+# cascode row
+CASCODE_Y = 38.4
+FINGER = 1.38
+
+
+def cascode(x, ng, source_track, drain_net, gate_net, drop_x):
+    width = ng * 4
+    place(pcell("pmosHV", w=f"{width}u", l="1u", ng=ng), x, CASCODE_Y)
+    right = x + ng * FINGER + 0.3
+    for k in range(ng + 1):
+        strip = x + k * FINGER
+        if k % 2 == 0:
+            rect("m1", strip + 0.07, CASCODE_Y - 0.9, strip + 0.23, CASCODE_Y + 0.1)
+        else:
+            rect("m1", strip + 0.07, CASCODE_Y + 3.9, strip + 0.23, CASCODE_Y + 5.3)
+    rect("m1", x, CASCODE_Y - 0.9, right, CASCODE_Y - 0.5)
+    last_drain = ng if ng % 2 else ng - 1
+    rect("m1", x + FINGER + 0.07, CASCODE_Y + 4.9, x + last_drain * FINGER + 0.23, CASCODE_Y + 5.3)
+    rect("poly", x + 0.34, CASCODE_Y + 4.1, right + 0.42, CASCODE_Y + 4.42)
+    gate_x = right + 0.27
+    poly_contact(gate_x, CASCODE_Y + 4.26)
+    m3_drop(drop_x, CASCODE_Y - 0.7, LOWER[source_track])
+    to_track(gate_net, gate_x, CASCODE_Y + 4.26)
+    stub_to_track(drain_net, x + FINGER + 0.15, CASCODE_Y + 5.2)
+
+
+cascode(20.0, 7, "DL", "VRING", "VCAS", 22.0)
+cascode(34.0, 21, "DH", "VRING", "CGR", 45.0)
+cascode(MASTER_X + 1.0, 1, "DIL", "ILIM", "VCAS", MASTER_X + 1.15)
+cascode(MASTER_X + 5.0, 3, "DIH", "ILIM", "CGR", MASTER_X + 5.15)
+cascode(MASTER_X + 12.0, 1, "VB1", "VCAS", "VCAS", MASTER_X + 12.15)
+rect("nwell", -3.2, -2.2, master_end + 1.2, CASCODE_Y + 5.1)
+
+# lower-channel nets that rise to the upper channel
+for offset, net in ((1.0, "DDP"), (2.6, "NBIAS")):
+    x = master_end + offset
+    rect("m2", master_end - 0.6, LOWER[net] - 0.2, x + 0.2, LOWER[net] + 0.2)
+    via2(x, LOWER[net])
+    rect("m3", x - 0.1, LOWER[net], x + 0.1, track_y[net])
+    via2(x, track_y[net])
+    track_x[net].append(x)
+
+# range driver and switches
+DRIVER_Y = 55.5
+TIE_Y = 59.0
+
+
+def flat(kind, x, w, l, source, gate, drain, short):
+    """A one-finger device along x: source pin at the left, drain at the right, gate tab below."""
+    place(pcell(kind, w=f"{w}u", l=f"{l}u", ng=1), x, DRIVER_Y)
+    length = l + 0.68
+    middle = DRIVER_Y + w / 2
+    pins = {}
+    for net, strip, outward in ((source, x, -1), (drain, x + length - 0.3, 1)):
+        if net in ("VDD", "VSS"):
+            rect("m1", strip + 0.045, middle, strip + 0.255, TIE_Y + 0.5)
+            continue
+        pin_x = strip + 0.15 + (0.55 * outward if short else 0)
+        rect("m1", min(strip + 0.07, pin_x - 0.105), middle - 0.145, max(strip + 0.23, pin_x + 0.105), middle + 0.145)
+        pins.setdefault(net, []).append((pin_x, middle))
+    gate_x = x + length / 2
+    rect("poly", gate_x - 0.15, DRIVER_Y - 0.37, gate_x + 0.15, DRIVER_Y)
+    poly_contact(gate_x, DRIVER_Y - 0.22)
+    pins.setdefault(gate, []).append((gate_x, DRIVER_Y - 0.22))
+    for net, points in pins.items():
+        for pin_x, pin_y in points:
+            to_track(net, pin_x, pin_y)
+
+
+flat("pmosHV", 100.0, 0.5, 10, "VDD", "RANGE_S", "CGR", False)      # MSP
+flat("pmosHV", 113.5, 1.0, 0.5, "VDD", "RANGE", "RANGE_B", True)    # MRP
+flat("pmosHV", 117.5, 1.0, 0.5, "DDP", "RANGE_B", "RANGE_S", True)  # MDP2
+flat("nmosHV", 124.0, 1.0, 1, "IB_CAS", "VCAS", "VCAS", True)       # MB3
+flat("nmosHV", 128.0, 0.5, 10, "VCAS", "RANGE_S", "CGR", False)     # MSN
+flat("nmosHV", 141.5, 1.0, 0.5, "VSS", "RANGE", "RANGE_B", True)    # MRN
+flat("nmosHV", 145.5, 1.0, 0.5, "DDN", "RANGE_B", "RANGE_S", True)  # MDN2
+flat("nmosHV", 149.5, 2.0, 20, "VSS", "NBIAS", "DDN", False)        # MDN1
+flat("nmosHV", 173.0, 2.0, 20, "VSS", "NBIAS", "NBIAS", False)      # MDD
+
+# driver ties: n-well on VDD for the PMOS half, substrate on VSS for the NMOS half
+place(pcell("ntap1", w="21.5u", l="1u"), 98.5, TIE_Y)
+rect("m1", 98.58, TIE_Y + 0.05, 119.92, TIE_Y + 0.95)
+rect("nwell", 97.8, DRIVER_Y - 1.0, 120.7, TIE_Y + 1.7)
+m3_drop(98.9, 36.1, TIE_Y + 0.5)
+via1(98.9, TIE_Y + 0.5)
+rect("m2", 98.7, TIE_Y + 0.3, 99.1, TIE_Y + 0.7)
+SUB_RIGHT = 268.5
+place(pcell("ptap1", w=f"{SUB_RIGHT - 121.5:.2f}u", l="1u"), 121.5, TIE_Y)
+rect("m1", 121.58, TIE_Y + 0.05, SUB_RIGHT - 0.08, TIE_Y + 0.95)
+
+# decoupling and ramp capacitors, top plates to VRING and RANGE_S, bottom plates to VSS
+place(pcell("cmim", w="36u", l="36u"), 230.0, 0.0)
+place(pcell("cmim", w="15u", l="15u"), 250.0, 42.0)
+stack_top = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                  vt1_columns=2, vt1_rows=2)
+stack_m5 = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+place(stack_top, 232.5, track_y["VRING"])
+track_x["VRING"].append(232.5)
+rect("tm1", 231.4, 35.0, 233.6, track_y["VRING"] + 1.0)
+place(stack_top, 247.0, track_y["RANGE_S"])
+track_x["RANGE_S"].append(247.0)
+rect("tm1", 246.0, track_y["RANGE_S"] - 1.0, 251.0, track_y["RANGE_S"] + 1.0)
+rect("m5", 266.2, 30.0, 268.2, TIE_Y + 0.9)
+rect("m5", 265.0, 30.0, 268.2, 32.0)
+place(stack_m5, 267.2, TIE_Y + 0.5)
+rect("m5", 256.0, 57.0, 258.0, TIE_Y + 0.9)
+place(stack_m5, 257.0, TIE_Y + 0.5)
+
+# upper channel
+for net in TRACKS:
+    xs = track_x[net]
+    rect("m2", min(xs) - 0.3, track_y[net] - 0.2, max(xs) + 0.3, track_y[net] + 0.2)
+rect("tgo", -4.0, -3.0, SUB_RIGHT + 1.0, TIE_Y + 2.0)
+
+# ports
+label("VDD", "m1text", TIE_LEFT + 0.4, -0.8)
+label("VSS", "m1text", 200.0, TIE_Y + 0.5)
+label("VG", "m2text", 1.0, FINE_GATE["VG"])
+label("VGC", "m2text", 1.0, FINE_GATE["VGC"])
+for net in ("IB_CAS", "RANGE", "RANGE_S", "VRING", "ILIM"):
+    label(net, "m2text", min(track_x[net]), track_y[net])
+
+layout.write(sys.argv[1])

@@ -1,0 +1,250 @@
+# kumosc_ring: five ring stages in a row, phase splitter after stage 5
+import os
+import sys
+
+kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+import pya
+import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("kumosc_ring")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
+          "ThickGateOx": (44, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25)}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+cells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", params)
+    return cells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(name, x1, x2, y, width):
+    box(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width):
+    box(name, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(name, text, x, y):
+    top.shapes(layer[name + ".text"]).insert(pya.DText(text, x, y))
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def via(x, y, bottom, top_layer, size=1):
+    """A via_stack; lone middle pads are grown to the minimum metal area."""
+    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": size, "vn_rows": size}
+    if top_layer == "TopMetal1":
+        params.update(vt1_columns=1, vt1_rows=1)
+    place(pcell("via_stack", **params), x, y)
+    if size == 1 and bottom != "GatPoly":
+        for name in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
+            box(name, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def mos(kind, x, y, width, fingers=1):
+    place(pcell(kind, w=f"{width}u", l="0.45u", ng=fingers), x, y)
+    pitch = 0.83
+    stripes = [x + 0.15 + pitch * i for i in range(fingers + 1)]
+    gates = [x + 0.565 + pitch * i for i in range(fingers)]
+    return stripes, gates
+
+
+# rows (um): NMOS active from 0 to its width, PMOS active from 9.3 up
+N_TOP = 4.0
+P_BOT = 9.3
+P_TOP = 21.3
+VSS_RAIL = (-2.2, -1.2)
+VRING_RAIL = (22.5, 23.5)
+N_BAR = N_TOP + 0.33
+P_BAR = P_BOT - 0.33
+TRACKS = [5.3 + 0.8 * j for j in range(5)]
+PITCH = 16.0
+SPLIT_X = 5 * PITCH + 1.0
+X_IN = 5.0
+X_OUT = 8.59
+
+
+def gate_bar(gates, y):
+    """Poly bar joining the fingers beyond the active, one contact per finger, Metal1 over the contacts."""
+    box("GatPoly", gates[0] - 0.225, y - 0.15, gates[-1] + 0.225, y + 0.15)
+    for x in gates:
+        via(x, y, "GatPoly", "Metal1")
+    hwire("Metal1", gates[0] - 0.13, gates[-1] + 0.13, y, 0.16)
+
+
+def stage(k, x0):
+    node_in = TRACKS[k]
+    node_out = TRACKS[(k + 1) % 5]
+
+    # NMOS row: range switch, range fingers, main fingers, PMOS-source switch
+    sn_switch, sn_gate = mos("nmosHV", x0 + 0.0, 0.0, 4)
+    nr_stripes, nr_gates = mos("nmosHV", x0 + 1.73, 0.0, 24, 6)
+    nm_stripes, nm_gates = mos("nmosHV", x0 + 7.61, 0.0, 8, 2)
+    sp_switch, sp_gate = mos("nmosHV", x0 + 10.17, 0.0, 4)
+
+    # PMOS row: main fingers, range fingers
+    pm_stripes, pm_gates = mos("pmosHV", x0 + 2.9, P_BOT, 24, 2)
+    pr_stripes, pr_gates = mos("pmosHV", x0 + 5.5, P_BOT, 72, 6)
+
+    # sources on the rails
+    for x in (sn_switch[0], nm_stripes[0], nm_stripes[2]):
+        vwire("Metal1", x, VSS_RAIL[1] - 0.1, 0.2, 0.16)
+    for x in (pm_stripes[0], pm_stripes[2]):
+        vwire("Metal1", x, P_TOP - 0.2, VRING_RAIL[0] + 0.1, 0.16)
+
+    # gates: ring input on both rows, RANGE_S on the switches
+    gate_bar(nr_gates + nm_gates, N_BAR)
+    gate_bar(pm_gates + pr_gates, P_BAR)
+    vwire("Metal1", x0 + X_IN, N_BAR - 0.08, P_BAR + 0.08, 0.3)
+    via(x0 + X_IN, node_in, "Metal1", "Metal4")
+    for x in sn_gate + sp_gate:
+        box("GatPoly", x - 0.225, N_TOP + 0.18, x + 0.225, N_TOP + 0.48)
+        via(x, N_BAR, "GatPoly", "Metal1")
+        box("Metal1", x - 0.25, N_BAR - 0.13, x + 0.25, N_BAR + 0.13)
+        via(x, N_BAR, "Metal1", "Metal2")
+
+    # NMOS drains and range sources on Metal2
+    for x in nr_stripes[1::2] + [nm_stripes[1]]:
+        via(x, 3.05, "Metal1", "Metal2")
+    for x in nr_stripes[0::2] + [sn_switch[1]]:
+        via(x, 0.95, "Metal1", "Metal2")
+    hwire("Metal2", nr_stripes[1] - 0.15, nm_stripes[1] + 0.15, 3.05, 0.3)
+    hwire("Metal2", sn_switch[1] - 0.15, nr_stripes[-1] + 0.15, 0.95, 0.3)
+
+    # PMOS drains and range sources on Metal2
+    for x in [pm_stripes[1]] + pr_stripes[1::2]:
+        via(x, 12.15, "Metal1", "Metal2")
+    for x in pr_stripes[0::2]:
+        via(x, 18.15, "Metal1", "Metal2")
+    hwire("Metal2", pm_stripes[1] - 0.15, pr_stripes[-2] + 0.15, 12.15, 0.3)
+    hwire("Metal2", pr_stripes[0] - 0.15, sp_switch[1] + 0.15, 18.15, 0.3)
+
+    # stage output: both drain straps, its ring track and the node capacitor
+    x_out = x0 + X_OUT
+    via(x_out, 3.05, "Metal2", "Metal3")
+    via(x_out, 12.15, "Metal2", "Metal3")
+    vwire("Metal3", x_out, -3.4, 12.25, 0.2)
+    via(x_out, node_out, "Metal3", "Metal4")
+
+    # VRING and sp from the PMOS-source switch
+    via(sp_switch[0], 2.0, "Metal1", "Metal3")
+    vwire("Metal3", sp_switch[0], 1.9, VRING_RAIL[0] + 0.5, 0.2)
+    via(sp_switch[0], VRING_RAIL[0] + 0.5, "Metal1", "Metal3")
+    via(sp_switch[1], 2.0, "Metal1", "Metal3")
+    via(sp_switch[1], 18.15, "Metal2", "Metal3")
+    vwire("Metal3", sp_switch[1], 1.9, 25.0, 0.2)
+
+    # sn down to its capacitor
+    via(sn_switch[1], 0.95, "Metal2", "Metal3")
+    vwire("Metal3", sn_switch[1], -3.4, 1.05, 0.2)
+
+    # CSN and CN on one VSS plate below the VSS rail
+    place(pcell("cmim", w="7.2u", l="7.2u"), x0 + 0.6, -12.2)
+    place(pcell("cmim", w="5u", l="5u"), x0 + 9.5, -10.0)
+    box("Metal5", x0, -12.8, x0 + 15.1, -4.4)
+    box("Metal5", x0 + 5.5, -4.4, x0 + 7.0, VSS_RAIL[1])
+    via(x0 + 6.25, -1.7, "Metal1", "Metal5", 2)
+    for x_tap, x_plate in ((sn_switch[1], x0 + 2.5), (x_out, x0 + 11.5)):
+        hwire("Metal3", x_tap - 0.1, x_plate, -3.4, 0.2)
+        via(x_plate, -3.4, "Metal3", "TopMetal1", 2)
+        box("TopMetal1", x_plate - 0.82, -6.0, x_plate + 0.82, -2.58)
+
+    # CSP on a VRING plate above the VRING rail
+    place(pcell("cmim", w="7.2u", l="7.2u"), x0 + 5.3, 26.6)
+    box("Metal5", x0 + 4.7, 26.0, x0 + 13.1, 34.4)
+    box("Metal5", x0 + 5.5, VRING_RAIL[0], x0 + 7.0, 26.0)
+    via(x0 + 6.25, 23.0, "Metal1", "Metal5", 2)
+    via(sp_switch[1], 25.0, "Metal3", "TopMetal1", 2)
+    box("TopMetal1", sp_switch[1] - 0.82, 24.18, sp_switch[1] + 0.82, 27.6)
+
+
+for k in range(5):
+    stage(k, k * PITCH)
+
+# phase splitter: n1 -> s -> t1 -> TAP, and s -> TAPB
+INVERTERS = [("s", 1.0, 3.0), ("t1", 1.2, 3.0), ("TAP", 3.0, 7.0), ("TAPB", 1.0, 2.0)]
+links = {}
+for i, (name, wn, wp) in enumerate(INVERTERS):
+    x = SPLIT_X + 2.5 * i
+    n_stripes, n_gates = mos("nmosHV", x, 0.0, wn)
+    p_stripes, p_gates = mos("pmosHV", x, P_BOT, wp)
+    vwire("Metal1", n_stripes[0], VSS_RAIL[1] - 0.1, 0.2, 0.16)
+    vwire("Metal1", p_stripes[0], P_BOT + wp - 0.2, VRING_RAIL[0] + 0.1, 0.16)
+
+    # gate: poly stubs to a contact left of the device, Metal1 link across the gap
+    x_gate = x - 0.35
+    box("GatPoly", x_gate - 0.15, wn + 0.18, n_gates[0] + 0.225, wn + 0.48)
+    box("GatPoly", x_gate - 0.15, P_BOT - 0.48, p_gates[0] + 0.225, P_BOT - 0.18)
+    via(x_gate, wn + 0.33, "GatPoly", "Metal1")
+    via(x_gate, P_BAR, "GatPoly", "Metal1")
+    vwire("Metal1", x_gate, wn + 0.25, P_BAR + 0.08, 0.26)
+
+    # drain: Metal2 link across the gap
+    via(n_stripes[1], wn / 2, "Metal1", "Metal2")
+    via(p_stripes[1], P_BOT + 0.5, "Metal1", "Metal2")
+    vwire("Metal2", n_stripes[1], wn / 2 - 0.1, P_BOT + 0.6, 0.2)
+    links[name] = (x_gate, n_stripes[1])
+
+Y_S = 6.0
+Y_T1 = 7.0
+x_n1 = links["s"][0]
+via(x_n1, TRACKS[0], "Metal1", "Metal4")
+via(links["s"][1], Y_S, "Metal2", "Metal3")
+via(links["t1"][0], Y_S, "Metal1", "Metal3")
+via(links["TAPB"][0], Y_S, "Metal1", "Metal3")
+hwire("Metal3", links["s"][1] - 0.1, links["TAPB"][0] + 0.1, Y_S, 0.2)
+via(links["t1"][1], Y_T1, "Metal1", "Metal2")
+hwire("Metal1", links["t1"][1] - 0.1, links["TAP"][0] + 0.1, Y_T1, 0.2)
+
+# ring tracks: every node runs the same length, from stage 1's input to the splitter
+for y in TRACKS:
+    hwire("Metal4", X_IN - 0.3, x_n1 + 0.3, y, 0.3)
+
+# RANGE_S bus over the switch gates
+hwire("Metal2", 0.565 - 0.25, 4 * PITCH + 10.735 + 0.25, N_BAR, 0.26)
+
+# rails with their ties
+row_end = SPLIT_X + 2.5 * len(INVERTERS)
+hwire("Metal1", -0.6, row_end, sum(VSS_RAIL) / 2, 1.0)
+hwire("Metal1", -0.6, row_end, sum(VRING_RAIL) / 2, 1.0)
+place(pcell("ptap1", w=f"{row_end + 0.6:.2f}u", l="1u"), -0.6, VSS_RAIL[0])
+place(pcell("ntap1", w=f"{row_end + 0.6:.2f}u", l="1u"), -0.6, VRING_RAIL[0])
+
+# wells and implants over the device rows
+box("ThickGateOx", -0.7, -0.6, row_end + 0.4, P_TOP + 0.7)
+box("NWell", -0.9, P_BOT - 0.62, row_end + 0.7, VRING_RAIL[1] + 0.3)
+box("pSD", -0.2, P_BOT - 0.4, row_end, P_TOP + 0.4)
+
+# ports
+label("Metal1", "VSS", 1.0, sum(VSS_RAIL) / 2)
+label("Metal1", "VRING", 1.0, sum(VRING_RAIL) / 2)
+label("Metal2", "RANGE_S", 0.565, N_BAR)
+label("Metal2", "TAP", links["TAP"][1], 8.0)
+label("Metal2", "TAPB", links["TAPB"][1], 8.0)
+
+layout.write(sys.argv[1])
+
+if len(sys.argv) > 2:
+    view = pya.LayoutView()
+    view.load_layout(sys.argv[1])
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 1200, 700)
