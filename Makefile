@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 SCHEMATICS := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all schematics netlists gds test typical clean
+.PHONY: all schematics netlists gds test typical crossings clean
 
 all: netlists
 
@@ -40,6 +40,10 @@ test:
 typical: netlists
 	signoff sim signoff/kumosc.toml frequency --corner tt --samples 0
 	signoff sim signoff/kumosc.toml current --corner tt
+
+# each block's shortest bench at the crossings the sign-off corners leave out (not in CI)
+crossings: netlists
+	signoff run signoff/crossings/kumosc_crossings.toml | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -5,13 +5,14 @@
 Vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 xbias vdd 0 vg vgc ib_cas kumosc_bias
 
-* mirror load: the high range's fine units on each master, drains held 1.2 V below the supply
+* mirror load: every unit gate on each master in the high range (27 on VG, 8 on VGC),
+* drains held 1.2 V below the supply
 Bheld held 0 v = max(v(vdd) - 1.2, 0)
 Vsenseg held drain_g 0
 Vsensec held drain_c 0
 Vcas ib_cas 0 1.0
-xloadg drain_g vg vdd vdd sg13_hv_pmos w=37.2u l=30u ng=124
-xloadc drain_c vgc vdd vdd sg13_hv_pmos w=12u l=30u ng=40
+xloadg drain_g vg vdd vdd sg13_hv_pmos w=54u l=25u ng=27
+xloadc drain_c vgc vdd vdd sg13_hv_pmos w=16u l=25u ng=8
 
 .options method=gear reltol=1e-4
 

@@ -6,16 +6,16 @@
 .control
 set num_threads=1
 save v(clk) i(vsupply)
-save @n.xdut.xmirror.xmkl.nsg13_hv_pmos[ids] @n.xdut.xmirror.xmtl.nsg13_hv_pmos[ids]
-save @n.xdut.xmirror.xmkh.nsg13_hv_pmos[ids] @n.xdut.xmirror.xmth.nsg13_hv_pmos[ids]
+save @n.xdut.xbias.xiconst.xmm1.nsg13_hv_pmos[ids] @n.xdut.xbias.xctat.xmc1.nsg13_hv_pmos[ids]
 let tstop = tsettle + twindow
 tran 2n $&tstop
 
 * CTAT share at the operating point, the first sample of the run
-* The units of the range that is off sit at zero VSD behind their open cascode, so
-* summing every unit of a kind gives the share in either range.
-let constant = @n.xdut.xmirror.xmkl.nsg13_hv_pmos[ids][0] + @n.xdut.xmirror.xmkh.nsg13_hv_pmos[ids][0]
-let ctat = @n.xdut.xmirror.xmtl.nsg13_hv_pmos[ids][0] + @n.xdut.xmirror.xmth.nsg13_hv_pmos[ids][0]
+* The mirror is drawn and its extracted devices have no schematic names, so the share comes
+* from one master unit of each kind and the mirror's unit counts: 5 constant and 2 CTAT
+* output units, the constant master in 8 units and the CTAT master in 5, in both ranges.
+let constant = 5 * @n.xdut.xbias.xiconst.xmm1.nsg13_hv_pmos[ids][0]
+let ctat = 2 * @n.xdut.xbias.xctat.xmc1.nsg13_hv_pmos[ids][0]
 let share = ctat/(constant + ctat)
 echo "ctat_share = $&share"
 

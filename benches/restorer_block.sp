@@ -1,13 +1,13 @@
 * kumosc_restorer alone: CLK frequency, duty cycle, swing and supply current from complementary taps
-.param vdd=3.3
+.param vdd=3.3 vtap=0.59
 
 Vdd vdd 0 {vdd}
-Vring vring 0 0.59
+Vring vring 0 {vtap}
 Iilim 0 ilim 0.13u
 
 * complementary 1 MHz taps, each through an inverter sized as the ring's splitter drives TAP
-Va ina 0 pulse(0 0.59 0 20n 20n 480n 1u)
-Vb inb 0 pulse(0.59 0 0 20n 20n 480n 1u)
+Va ina 0 pulse(0 {vtap} 0 20n 20n 480n 1u)
+Vb inb 0 pulse({vtap} 0 0 20n 20n 480n 1u)
 XNA tap ina 0 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 XPA tap ina vring vring sg13_hv_pmos w=7u l=0.45u ng=1 m=1
 XNB tapb inb 0 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=1

@@ -13,17 +13,17 @@ Rrange rangesrc range_s 10k
 
 xring vring 0 range_s tap tapb kumosc_ring
 
-* the restorer on TAP and TAPB, its ILIM fed as the mirror does
+* the restorer on TAP and TAPB from its schematic, its ILIM fed as the mirror does
+.include build/schematic/kumosc_restorer.spice
 Iilim 0 ilim 0.13u
 xrestorer vdd 0 tap tapb ilim clk kumosc_restorer
 Cload clk 0 50f
 
 * The taps are held in one state for the operating point only, so the restorer latch
-* starts decided (see benches/steady.spice).
-.ic v(tap)=0 v(tapb)=0.6
-
-* a 1 ns charge pulse into n1 starts the ring from its balanced DC point
-Ikick 0 xring.n1 PULSE(0 2u 10n 1n 1n 1n 1)
+* starts decided (see benches/steady.spice). n5 is held low with them, in the same state,
+* so the ring starts running from there. From its balanced DC point the operating point
+* failed at ss_cold (gmin and source stepping and the transient fallback all stopped).
+.ic v(tap)=0 v(tapb)=0.6 v(xring.n5)=0
 
 .options method=gear reltol=1e-4
 

@@ -1,18 +1,42 @@
 .ports VDD VSS VG VGC IB_CAS RANGE RANGE_S VRING ILIM
-.note The masters are made of 2u/25u units. Every output that feeds the ring is made of fine units of 0.3u/30u,
-.note an eighth of a master unit by W/L, so the CTAT share can be set in steps of 1/41 of the ring current.
-.note Low range: 31 constant and 10 CTAT units. RANGE adds three more groups of each, so the high range carries four times both.
+.note Unit device is sg13_hv_pmos 2u/25u, the same as the VG and VGC masters, so every output copies one master unit.
+.note Low range: 5 constant and 2 CTAT units. RANGE adds three more groups of each, so the high range carries four times both.
+.note The CTAT master has five units, so a CTAT unit carries a fifth of the CTAT current.
 # cascode bias stack
 MB1 sg13_hv_pmos VB1 VB1 VDD VDD w=2u l=25u ; unit copy, sets unit VSD equal to the masters
 MB2 sg13_hv_pmos VCAS VCAS VB1 VDD w=4u l=1u ; one cascode unit at the IB_CAS current
 MB3 sg13_hv_nmos VCAS VCAS IB_CAS VSS w=1u l=1u ; keeps IB_CAS above 0.4 V
 # low range units
-MKL sg13_hv_pmos DL VG VDD VDD w=9.3u l=30u ng=31 ; 31 fine units of 0.3u by 30u, an eighth of a master unit by W/L
-MTL sg13_hv_pmos DL VGC VDD VDD w=3u l=30u ng=10 ; 10 CTAT units, a fifth of the ring current, for the least spread over the three corners
+MKL1 sg13_hv_pmos DL VG VDD VDD w=2u l=25u ; 50 um2 each for matching
+MKL2 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
+MKL3 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
+MKL4 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
+MKL5 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
+MTL1 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u ; 2 of 7 units, a fifth of the ring current with the five-unit CTAT master
+MTL2 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u
 
 # high range units
-MKH sg13_hv_pmos DH VG VDD VDD w=27.9u l=30u ng=93 ; three more groups of 31
-MTH sg13_hv_pmos DH VGC VDD VDD w=9u l=30u ng=30 ; three more groups of 10
+MKH1 sg13_hv_pmos DH VG VDD VDD w=2u l=25u ; three more groups of five
+MKH2 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH3 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH4 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH5 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH6 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH7 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH8 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH9 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH10 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH11 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH12 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH13 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH14 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MKH15 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
+MTH1 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u ; three more groups of two
+MTH2 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH3 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH4 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH5 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH6 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
 
 # restorer limit units
 MIL1 sg13_hv_pmos DIL VG VDD VDD w=2u l=25u ; ILIM is one constant unit per group

@@ -1,14 +1,12 @@
 * estimated wire loads of the schematic, dropped net by net as blocks are drawn
 *
 * We take 0.1 fF/um for Metal1 to Metal3 over substrate with fringe, and the routing
-* lengths of a first floorplan: the bias block beside the mirror (about 150 um of VG and
-* VGC each, since both run along the mirror's two unit rows), the ring and restorer in a
-* row next to the mirror (about 60 um for each link), and about 25 um for each ring node
-* between two adjacent stages and to its node capacitor.
+* lengths of a first floorplan: the ring and restorer in a row next to the mirror (about
+* 60 um for each link), and about 25 um for each ring node between two adjacent stages and
+* to its node capacitor. VG and VGC run along the mirror's unit rows, which are drawn, so
+* their wire is in the mirror's extracted netlist.
 
 * between blocks
-CWVG VG VSS 15f
-CWVGC VGC VSS 15f
 CWCAS IB_CAS VSS 6f
 CWRS RANGE_S VSS 10f
 CWVR VRING VSS 8f

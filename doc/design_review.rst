@@ -68,8 +68,8 @@ First review
      - serious
      - Node-A branch 5% wider, so the resistor-only state gives about 15 mV of error in the
        right direction. Start-up released on VA.
-     - bias_start and bias_start_slow rows at every corner, now; the -40 C bias start-up over
-       30 mismatch samples, later.
+     - bias_start and bias_start_slow rows at every corner, now; bias_start_mismatch row, the
+       -40 C bias start-up over 30 mismatch samples, now.
    * - 8
      - A PMOS pass device onto R3 gives a loop gain near 5 outside the OTA and a pole near
        120 kHz, so 45 degrees needs 20 pF and start-up takes 100 us.
@@ -82,13 +82,15 @@ First review
        can drop the core into its resistor-only state.
      - serious
      - VG and VGC are gates of diode-connected PMOS masters and ride with VDD.
-     - supply-step run at -40 C (3.0 to 2.9 V and 3.6 to 2.7 V in 1 us), later.
+     - step_pulse and step_recover rows from the supply-step bench at -40 C (3.0 to 2.9 V and
+       3.6 to 2.7 V in 1 us), now.
    * - 10
      - Toggling RANGE dumps about 370 fC onto VG, a 50 mV step for about 1.2 us.
      - moderate
      - Range switches in the cascode gates, driven by RANGE_S, a current-starved driver
        ramping over about 10 us.
-     - RANGE toggle run at -40 C in both directions, later.
+     - toggle_pulse and toggle_settle rows from the RANGE toggle bench at -40 C in both
+       directions, now.
    * - 11
      - Crowbar current in the output inverter, about 0.8 uA, puts the low range at 6.1 uA.
      - moderate
@@ -132,3 +134,50 @@ Second review
      - latch_pulse (at most 25 ns, a fifth of half a 4 MHz period) and latch_overlap (0 ns)
        rows of the project's own, from the frequency bench at every corner and both ranges,
        now; duty_typ and duty rows, now.
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was reviewed after it landed, from its sign-off run and the waveforms
+of its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - About one transient in six stopped with "timestep too small". The restorer's keeper on
+       each latch node was gated by that node's own sensor output, a regenerative loop that
+       ngspice could not follow where the keeper turns on. Some runs also lost their
+       operating point, and the node hints came from one tt run.
+     - serious
+     - Keepers gated by a full-swing buffer of the sensor output and released when the lift
+       starts. The operating point holds the splitter's first node low, starts the poly
+       resistor nodes at a junction drop, and uses KLU.
+     - every transient of the whole sign-off run; the step-sequence batches in the design
+       failures.
+   * - 2
+     - Eleven devices were 0.15 um wide (MS1 to MS1f, MS3, MS7 and MS8 in iconst, MAN and MBN in
+       the restorer), below the kit's 0.30 um for sg13_hv MOS, so the layout could never match.
+     - serious
+     - All at 0.30 um with the same W/L. The start-up was sized again (CS at 14 um by 14 um).
+     - bias_start rows at every corner; the restorer's LVS.
+   * - 3
+     - The CTAT share of 0.395 overcompensated the ring by about -1100 ppm/K at every corner and
+       in both ranges.
+     - serious
+     - Share set again from the slopes of the ring on each current alone (README, Temperature
+       compensation): 2 of 7 output units and a five-unit CTAT master, 0.218 of the current.
+     - spread rows at every corner, both ranges and both supply ends.
+   * - 4
+     - TAPB's edge is about 2.5 times slower than TAP's (54 against 21 ns at tt), so the duty
+       cycle rests on where the NMOS pair trips.
+     - moderate
+     - None kept. Three splitters with alike edges skewed the duty cycle further (design
+       failures, Phase splitter edges).
+     - duty_typ and duty rows at every corner, on the extracted ring and restorer.

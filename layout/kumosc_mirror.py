@@ -1,4 +1,4 @@
-# kumosc_mirror layout: fine output row, master-unit row, cascodes, range driver and capacitors
+# kumosc_mirror layout, placed from the kit's PCells
 import os
 import sys
 
@@ -59,7 +59,7 @@ def poly_contact(x, y):
 
 
 def m3_drop(x, y_from, y_to):
-    """M1 at y_from up to M3, down or up to the M2 track at y_to."""
+    """Via stack from Metal1 at y_from, then Metal3 to the Metal2 track at y_to."""
     via1(x, y_from)
     via2(x, y_from)
     rect("m2", x - 0.2, y_from - 0.2, x + 0.2, y_from + 0.2)
@@ -88,29 +88,24 @@ def stub_to_track(net, x, y):
     track_x[net].append(x)
 
 
-# fine output row
-# Every slot holds one 0.3u/30u unit, turned so that source is at the bottom and drain at
-# the top. Low-range units take every fourth slot and the CTAT units are spread evenly
-# within each range, so a gradient along the row moves the constant and CTAT shares together.
-FINE_PITCH = 1.1
-FINE_GATE = {"VG": 14.0, "VGC": 16.0}
-LOWER = {"DL": 31.4, "DH": 32.2, "VB1": 31.4, "DIL": 32.2, "DIH": 33.0, "DDP": 33.8, "NBIAS": 34.6}
+# unit row
+# Every slot holds one 2u/25u unit, turned so that the source is at the bottom and the drain
+# at the top. The constant and CTAT units of each range have their centroid on the middle
+# slot, and the low-range units are spread among the high-range ones, so a gradient along
+# the row moves both shares and both ranges together.
+UNIT_PITCH = 3.2
+GATE = {"VG": 14.0, "VGC": 16.0}
+LOWER = {"DL": 26.6, "DH": 27.4, "VB1": 28.2, "DIL": 29.0, "DIH": 29.8, "DDP": 30.6, "NBIAS": 31.4}
+# L and H range, K constant, T CTAT, O bias, limit and driver units
+PATTERN = ("O O O HK HT LK HK HK HK LT HT HK HK LK HK HT LK O "
+           "HK HT HK HK LK HK HT LT HK HK HK LK HT HK O O O").split()
+GROUPS = {"LK": ("DL", "VG"), "LT": ("DL", "VGC"), "HK": ("DH", "VG"), "HT": ("DH", "VGC")}
+OTHERS = iter([("MDB", "NBIAS"), ("MB1", "VB1"), ("MIH1", "DIH"), ("MIL1", "DIL"),
+               ("MIH2", "DIH"), ("MIH3", "DIH"), ("MDP1", "DDP")])
 DUMMIES = 2
-
-
-def fine_pattern():
-    slots = []
-    low = high = 0
-    for index in range(164):
-        if index % 4 == 2:
-            ctat = (low * 10 + 5) // 41 != ((low + 1) * 10 + 5) // 41
-            low += 1
-            slots.append(("DL", "VGC" if ctat else "VG"))
-        else:
-            ctat = (high * 30 + 15) // 123 != ((high + 1) * 30 + 15) // 123
-            high += 1
-            slots.append(("DH", "VGC" if ctat else "VG"))
-    return slots
+for group in GROUPS:
+    positions = [index for index, kind in enumerate(PATTERN) if kind == group]
+    assert 2 * sum(positions) == len(positions) * (len(PATTERN) - 1), group
 
 
 def turned_unit(x, width, length):
@@ -123,61 +118,46 @@ def gate_tab(x, width, y):
     poly_contact(x + width + 0.22, y)
 
 
-slots = [("VDD", "VDD")] * DUMMIES + fine_pattern() + [("VDD", "VDD")] * DUMMIES
-unit_cell = pcell("pmosHV", w="0.3u", l="30u", ng=1)
-for index, (drain, gate) in enumerate(slots):
-    x = index * FINE_PITCH
-    place(unit_cell, x + 0.3, 0, rotation=1)
-    rect("m1", x + 0.045, -0.4, x + 0.255, 0.23)
-    if drain == "VDD":
-        # dummy: gate, source and drain all on VDD
-        gate_tab(x, 0.3, 1.0)
-        rect("m1", x + 0.045, 0, x + 0.255, 30.61)
-        rect("m1", x + 0.255, 0.82, x + 0.52, 1.18)
-        continue
-    gate_tab(x, 0.3, FINE_GATE[gate])
-    via1(x + 0.52, FINE_GATE[gate])
-    rect("m1", x + 0.045, 30.45, x + 0.255, LOWER[drain])
-    via1(x + 0.15, LOWER[drain])
-fine_end = len(slots) * FINE_PITCH
-rect("m2", -0.2, FINE_GATE["VGC"] - 0.2, fine_end, FINE_GATE["VGC"] + 0.2)
-for net in ("DL", "DH"):
-    rect("m2", 0.5, LOWER[net] - 0.2, fine_end - 0.5, LOWER[net] + 0.2)
-
-# master-unit row: 2u/25u units beside the fine row, on the same gate line and VDD bar
-MASTER_X = fine_end + 1.2
-MASTER_PITCH = 3.2
-masters = [("MB1", "VB1"), ("MIH1", "DIH"), ("MIL1", "DIL"), ("MIH2", "DIH"),
-           ("MIH3", "DIH"), ("MDP1", "DDP"), ("MDB", "NBIAS")]
-master_drain_x = {}
-for index, (name, drain) in enumerate(masters):
-    x = MASTER_X + index * MASTER_PITCH
-    place(pcell("pmosHV", w="2u", l="25u", ng=1), x + 2.0, 0, rotation=1)
+slots = ["VDD"] * DUMMIES + PATTERN + ["VDD"] * DUMMIES
+for index, kind in enumerate(slots):
+    x = index * UNIT_PITCH
+    turned_unit(x, 2, 25)
     rect("m1", x + 0.895, -0.4, x + 1.105, 0.23)
+    if kind == "VDD":
+        # dummy: gate, source and drain all on VDD
+        gate_tab(x, 2.0, 1.0)
+        rect("m1", x + 0.895, 0, x + 1.105, 25.61)
+        rect("m1", x + 1.105, 0.82, x + 2.35, 1.18)
+        continue
+    if kind == "O":
+        name, drain = next(OTHERS)
+        gate = "VB1" if name == "MB1" else "VG"
+    else:
+        drain, gate = GROUPS[kind]
     rect("m1", x + 0.895, 25.45, x + 1.105, LOWER[drain])
     via1(x + 1.0, LOWER[drain])
-    master_drain_x.setdefault(drain, []).append(x + 1.0)
-    if name == "MB1":
+    if gate == "VB1":
         # diode: gate tab joined to the drain on Metal1
         gate_tab(x, 2.0, 20.0)
         rect("m1", x + 2.09, 20.0, x + 2.35, 25.61)
         rect("m1", x + 1.0, 25.45, x + 2.35, 25.61)
     else:
-        gate_tab(x, 2.0, FINE_GATE["VG"])
-        via1(x + 2.22, FINE_GATE["VG"])
-master_end = MASTER_X + len(masters) * MASTER_PITCH
-rect("m2", -0.2, FINE_GATE["VG"] - 0.2, master_end, FINE_GATE["VG"] + 0.2)
-for net in ("VB1", "DIL", "DIH", "DDP", "NBIAS"):
-    rect("m2", MASTER_X + 0.5, LOWER[net] - 0.2, master_end - 0.5, LOWER[net] + 0.2)
+        gate_tab(x, 2.0, GATE[gate])
+        via1(x + 2.22, GATE[gate])
+row_end = len(slots) * UNIT_PITCH
+for net in GATE:
+    rect("m2", -0.2, GATE[net] - 0.2, row_end, GATE[net] + 0.2)
+for net in LOWER:
+    rect("m2", 0.5, LOWER[net] - 0.2, row_end - 0.5, LOWER[net] + 0.2)
 
 # n-well ties on VDD below the rows and above the lower channel
 TIE_LEFT = -2.5
-TIE_RIGHT = master_end + 0.5
+TIE_RIGHT = row_end + 0.5
 for y in (-1.3, 35.6):
     place(pcell("ntap1", w=f"{TIE_RIGHT - TIE_LEFT:.2f}u", l="1u"), TIE_LEFT, y)
     rect("m1", TIE_LEFT + 0.08, y + 0.05, TIE_RIGHT - 0.08, y + 0.95)
 rect("m1", TIE_LEFT + 0.08, -1.25, TIE_LEFT + 0.7, 36.55)
-rect("psd", -0.4, -0.18, master_end, 30.86)
+rect("psd", -0.4, -0.18, row_end, 25.86)
 
 # cascode row
 CASCODE_Y = 38.4
@@ -207,15 +187,15 @@ def cascode(x, ng, source_track, drain_net, gate_net, drop_x):
 
 cascode(20.0, 7, "DL", "VRING", "VCAS", 22.0)
 cascode(34.0, 21, "DH", "VRING", "CGR", 45.0)
-cascode(MASTER_X + 1.0, 1, "DIL", "ILIM", "VCAS", MASTER_X + 1.15)
-cascode(MASTER_X + 5.0, 3, "DIH", "ILIM", "CGR", MASTER_X + 5.15)
-cascode(MASTER_X + 12.0, 1, "VB1", "VCAS", "VCAS", MASTER_X + 12.15)
-rect("nwell", -3.2, -2.2, master_end + 1.2, CASCODE_Y + 5.1)
+cascode(70.0, 1, "DIL", "ILIM", "VCAS", 70.15)
+cascode(74.0, 3, "DIH", "ILIM", "CGR", 74.15)
+cascode(81.0, 1, "VB1", "VCAS", "VCAS", 81.15)
+rect("nwell", -3.2, -2.2, row_end + 1.2, CASCODE_Y + 5.1)
 
 # lower-channel nets that rise to the upper channel
 for offset, net in ((1.0, "DDP"), (2.6, "NBIAS")):
-    x = master_end + offset
-    rect("m2", master_end - 0.6, LOWER[net] - 0.2, x + 0.2, LOWER[net] + 0.2)
+    x = row_end + offset
+    rect("m2", row_end - 0.6, LOWER[net] - 0.2, x + 0.2, LOWER[net] + 0.2)
     via2(x, LOWER[net])
     rect("m3", x - 0.1, LOWER[net], x + 0.1, track_y[net])
     via2(x, track_y[net])
@@ -248,44 +228,46 @@ def flat(kind, x, w, l, source, gate, drain, short):
             to_track(net, pin_x, pin_y)
 
 
-flat("pmosHV", 100.0, 0.5, 10, "VDD", "RANGE_S", "CGR", False)      # MSP
-flat("pmosHV", 113.5, 1.0, 0.5, "VDD", "RANGE", "RANGE_B", True)    # MRP
-flat("pmosHV", 117.5, 1.0, 0.5, "DDP", "RANGE_B", "RANGE_S", True)  # MDP2
-flat("nmosHV", 124.0, 1.0, 1, "IB_CAS", "VCAS", "VCAS", True)       # MB3
-flat("nmosHV", 128.0, 0.5, 10, "VCAS", "RANGE_S", "CGR", False)     # MSN
-flat("nmosHV", 141.5, 1.0, 0.5, "VSS", "RANGE", "RANGE_B", True)    # MRN
-flat("nmosHV", 145.5, 1.0, 0.5, "DDN", "RANGE_B", "RANGE_S", True)  # MDN2
-flat("nmosHV", 149.5, 2.0, 20, "VSS", "NBIAS", "DDN", False)        # MDN1
-flat("nmosHV", 173.0, 2.0, 20, "VSS", "NBIAS", "NBIAS", False)      # MDD
+flat("pmosHV", 0.0, 0.5, 10, "VDD", "RANGE_S", "CGR", False)      # MSP
+flat("pmosHV", 13.5, 1.0, 0.5, "VDD", "RANGE", "RANGE_B", True)    # MRP
+flat("pmosHV", 17.5, 1.0, 0.5, "DDP", "RANGE_B", "RANGE_S", True)  # MDP2
+flat("nmosHV", 24.0, 1.0, 1, "IB_CAS", "VCAS", "VCAS", True)       # MB3
+flat("nmosHV", 28.0, 0.5, 10, "VCAS", "RANGE_S", "CGR", False)     # MSN
+flat("nmosHV", 41.5, 1.0, 0.5, "VSS", "RANGE", "RANGE_B", True)    # MRN
+flat("nmosHV", 45.5, 1.0, 0.5, "DDN", "RANGE_B", "RANGE_S", True)  # MDN2
+flat("nmosHV", 49.5, 2.0, 20, "VSS", "NBIAS", "DDN", False)        # MDN1
+flat("nmosHV", 73.0, 2.0, 20, "VSS", "NBIAS", "NBIAS", False)      # MDD
 
 # driver ties: n-well on VDD for the PMOS half, substrate on VSS for the NMOS half
-place(pcell("ntap1", w="21.5u", l="1u"), 98.5, TIE_Y)
-rect("m1", 98.58, TIE_Y + 0.05, 119.92, TIE_Y + 0.95)
-rect("nwell", 97.8, DRIVER_Y - 1.0, 120.7, TIE_Y + 1.7)
-m3_drop(98.9, 36.1, TIE_Y + 0.5)
-via1(98.9, TIE_Y + 0.5)
-rect("m2", 98.7, TIE_Y + 0.3, 99.1, TIE_Y + 0.7)
-SUB_RIGHT = 268.5
-place(pcell("ptap1", w=f"{SUB_RIGHT - 121.5:.2f}u", l="1u"), 121.5, TIE_Y)
-rect("m1", 121.58, TIE_Y + 0.05, SUB_RIGHT - 0.08, TIE_Y + 0.95)
+place(pcell("ntap1", w="21.5u", l="1u"), -1.5, TIE_Y)
+rect("m1", -1.42, TIE_Y + 0.05, 19.92, TIE_Y + 0.95)
+rect("nwell", -2.2, DRIVER_Y - 1.0, 20.7, TIE_Y + 1.7)
+m3_drop(-1.1, 36.1, TIE_Y + 0.5)
+via1(-1.1, TIE_Y + 0.5)
+rect("m2", -1.3, TIE_Y + 0.3, -0.9, TIE_Y + 0.7)
+CAP_X = 88.0
+SUB_RIGHT = CAP_X + 38.5
+place(pcell("ptap1", w=f"{SUB_RIGHT - 21.5:.2f}u", l="1u"), 21.5, TIE_Y)
+rect("m1", 21.58, TIE_Y + 0.05, SUB_RIGHT - 0.08, TIE_Y + 0.95)
 
 # decoupling and ramp capacitors, top plates to VRING and RANGE_S, bottom plates to VSS
-place(pcell("cmim", w="36u", l="36u"), 230.0, 0.0)
-place(pcell("cmim", w="15u", l="15u"), 250.0, 42.0)
+# The decoupling capacitor sits over the unit row, which has nothing above Metal3.
+place(pcell("cmim", w="36u", l="36u"), CAP_X, 0.0)
+place(pcell("cmim", w="15u", l="15u"), CAP_X + 20.0, 42.0)
 stack_top = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                   vt1_columns=2, vt1_rows=2)
 stack_m5 = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
-place(stack_top, 232.5, track_y["VRING"])
-track_x["VRING"].append(232.5)
-rect("tm1", 231.4, 35.0, 233.6, track_y["VRING"] + 1.0)
-place(stack_top, 247.0, track_y["RANGE_S"])
-track_x["RANGE_S"].append(247.0)
-rect("tm1", 246.0, track_y["RANGE_S"] - 1.0, 251.0, track_y["RANGE_S"] + 1.0)
-rect("m5", 266.2, 30.0, 268.2, TIE_Y + 0.9)
-rect("m5", 265.0, 30.0, 268.2, 32.0)
-place(stack_m5, 267.2, TIE_Y + 0.5)
-rect("m5", 256.0, 57.0, 258.0, TIE_Y + 0.9)
-place(stack_m5, 257.0, TIE_Y + 0.5)
+place(stack_top, CAP_X + 2.5, track_y["VRING"])
+track_x["VRING"].append(CAP_X + 2.5)
+rect("tm1", CAP_X + 1.4, 35.0, CAP_X + 3.6, track_y["VRING"] + 1.0)
+place(stack_top, CAP_X + 17.0, track_y["RANGE_S"])
+track_x["RANGE_S"].append(CAP_X + 17.0)
+rect("tm1", CAP_X + 16.0, track_y["RANGE_S"] - 1.0, CAP_X + 21.0, track_y["RANGE_S"] + 1.0)
+rect("m5", CAP_X + 36.2, 30.0, CAP_X + 38.2, TIE_Y + 0.9)
+rect("m5", CAP_X + 35.0, 30.0, CAP_X + 38.2, 32.0)
+place(stack_m5, CAP_X + 37.2, TIE_Y + 0.5)
+rect("m5", CAP_X + 26.0, 57.0, CAP_X + 28.0, TIE_Y + 0.9)
+place(stack_m5, CAP_X + 27.0, TIE_Y + 0.5)
 
 # upper channel
 for net in TRACKS:
@@ -295,10 +277,19 @@ rect("tgo", -4.0, -3.0, SUB_RIGHT + 1.0, TIE_Y + 2.0)
 
 # ports
 label("VDD", "m1text", TIE_LEFT + 0.4, -0.8)
-label("VSS", "m1text", 200.0, TIE_Y + 0.5)
-label("VG", "m2text", 1.0, FINE_GATE["VG"])
-label("VGC", "m2text", 1.0, FINE_GATE["VGC"])
+label("VSS", "m1text", 100.0, TIE_Y + 0.5)
+label("VG", "m2text", 1.0, GATE["VG"])
+label("VGC", "m2text", 1.0, GATE["VGC"])
 for net in ("IB_CAS", "RANGE", "RANGE_S", "VRING", "ILIM"):
     label(net, "m2text", min(track_x[net]), track_y[net])
 
 layout.write(sys.argv[1])
+
+# optional picture for the documentation: kumosc_mirror.py OUT.gds --png OUT.png
+if "--png" in sys.argv:
+    view = pya.LayoutView()
+    view.load_layout(sys.argv[1])
+    view.load_layer_props(os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[sys.argv.index("--png") + 1], 1100, 540)

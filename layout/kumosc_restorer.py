@@ -12,7 +12,7 @@ layout.dbu = 0.001
 top = layout.create_cell("kumosc_restorer")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -35,13 +35,13 @@ def label(name, text, x, y):
 
 # devices: name, type, drain, gate, source, w, l, ng
 NMOS_SIDE_A = [
-    ("MIA", "xa", "TAP", "VSS", 10, 0.45, 2),
     ("MCA", "A", "ILIM", "xa", 4, 0.45, 1),
+    ("MFA", "A", "kda", "fa", 0.3, 1, 1),
     ("MAN", "ab", "A", "VSS", 0.3, 8, 1),
+    ("MIA", "xa", "TAP", "VSS", 10, 0.45, 2),
+    ("MFA2", "fa", "ka", "VSS", 0.3, 0.45, 1),
     ("MASN", "as", "ab", "VSS", 1, 0.45, 1),
     ("MKDAN", "kda", "as", "VSS", 0.3, 0.45, 1),
-    ("MFA", "A", "kda", "fa", 0.3, 1, 1),
-    ("MFA2", "fa", "ka", "VSS", 0.3, 0.45, 1),
     ("MKAN1", "ka", "bb", "kam", 1, 0.45, 1),
     ("MKAN2", "kam", "q", "VSS", 1, 0.45, 1),
     ("MSN1", "setn", "ab", "s1", 1.5, 0.45, 1),
@@ -49,36 +49,36 @@ NMOS_SIDE_A = [
     ("MSN3", "s2", "qb", "VSS", 1.5, 0.45, 1),
 ]
 NMOS_SIDE_B = [
-    ("MIB", "xb", "TAPB", "VSS", 10, 0.45, 2),
     ("MCB", "B", "ILIM", "xb", 4, 0.45, 1),
+    ("MFB", "B", "kdb", "fb", 0.3, 1, 1),
     ("MBN", "bb", "B", "VSS", 0.3, 8, 1),
+    ("MIB", "xb", "TAPB", "VSS", 10, 0.45, 2),
+    ("MFB2", "fb", "kb", "VSS", 0.3, 0.45, 1),
     ("MBSN", "bs", "bb", "VSS", 1, 0.45, 1),
     ("MKDBN", "kdb", "bs", "VSS", 0.3, 0.45, 1),
-    ("MFB", "B", "kdb", "fb", 0.3, 1, 1),
-    ("MFB2", "fb", "kb", "VSS", 0.3, 0.45, 1),
     ("MKBN1", "kb", "ab", "kbm", 1, 0.45, 1),
     ("MKBN2", "kbm", "qb", "VSS", 1, 0.45, 1),
     ("MRN1", "resetn", "bb", "r1", 1.5, 0.45, 1),
     ("MRN2", "r1", "as", "r2", 1.5, 0.45, 1),
     ("MRN3", "r2", "q", "VSS", 1.5, 0.45, 1),
 ]
-NMOS_CENTRE = [
-    ("MQN1", "q", "setn", "qm", 1, 0.45, 1),
+NMOS_END = [
+    ("MQBN1", "qb", "resetn", "qbm", 1, 0.45, 1),
+    ("MQBN2", "qbm", "q", "VSS", 1, 0.45, 1),
     ("MQN2", "qm", "qb", "VSS", 1, 0.45, 1),
-    ("MD", "ILIM", "ILIM", "VSS", 2, 4, 1),
+    ("MQN1", "q", "setn", "qm", 1, 0.45, 1),
     ("MPRN", "qd", "q", "VSS", 0.5, 1, 1),
     ("MON", "CLK", "qd", "VSS", 1, 0.45, 1),
     ("MC", "pb", "ILIM", "VSS", 1, 4, 1),
-    ("MQBN2", "qbm", "q", "VSS", 1, 0.45, 1),
-    ("MQBN1", "qb", "resetn", "qbm", 1, 0.45, 1),
+    ("MD", "ILIM", "ILIM", "VSS", 2, 4, 1),
 ]
 PMOS_SIDE_A = [
-    ("MLA", "ya", "pb", "VDD", 2, 4, 1),
     ("MXA", "A", "B", "ya", 1, 0.45, 1),
+    ("MLIFTA", "A", "ka", "VDD", 1, 0.45, 1),
     ("MAP", "ab", "A", "VDD", 1, 0.45, 1),
+    ("MLA", "ya", "pb", "VDD", 2, 4, 1),
     ("MASP", "as", "ab", "VDD", 0.3, 1, 1),
     ("MKDAP", "kda", "as", "VDD", 0.6, 0.45, 1),
-    ("MLIFTA", "A", "ka", "VDD", 1, 0.45, 1),
     ("MKAP1", "ka", "bb", "VDD", 1, 0.45, 1),
     ("MKAP2", "ka", "q", "VDD", 1, 0.45, 1),
     ("MSP1", "setn", "ab", "VDD", 1, 0.45, 1),
@@ -86,58 +86,55 @@ PMOS_SIDE_A = [
     ("MSP3", "setn", "qb", "VDD", 1, 0.45, 1),
 ]
 PMOS_SIDE_B = [
-    ("MLB", "yb", "pb", "VDD", 2, 4, 1),
     ("MXB", "B", "A", "yb", 1, 0.45, 1),
+    ("MLIFTB", "B", "kb", "VDD", 1, 0.45, 1),
     ("MBP", "bb", "B", "VDD", 1, 0.45, 1),
+    ("MLB", "yb", "pb", "VDD", 2, 4, 1),
     ("MBSP", "bs", "bb", "VDD", 0.3, 1, 1),
     ("MKDBP", "kdb", "bs", "VDD", 0.6, 0.45, 1),
-    ("MLIFTB", "B", "kb", "VDD", 1, 0.45, 1),
     ("MKBP1", "kb", "ab", "VDD", 1, 0.45, 1),
     ("MKBP2", "kb", "qb", "VDD", 1, 0.45, 1),
     ("MRP1", "resetn", "bb", "VDD", 1, 0.45, 1),
     ("MRP2", "resetn", "as", "VDD", 1, 0.45, 1),
     ("MRP3", "resetn", "q", "VDD", 1, 0.45, 1),
 ]
-PMOS_CENTRE = [
-    ("MQP1", "q", "setn", "VDD", 1, 0.45, 1),
+PMOS_END = [
+    ("MQBP1", "qb", "resetn", "VDD", 1, 0.45, 1),
+    ("MQBP2", "qb", "q", "VDD", 1, 0.45, 1),
     ("MQP2", "q", "qb", "VDD", 1, 0.45, 1),
-    ("MPD", "pb", "pb", "VDD", 1, 4, 1),
+    ("MQP1", "q", "setn", "VDD", 1, 0.45, 1),
     ("MPRP", "qd", "q", "VDD", 1, 1, 1),
     ("MOP", "CLK", "qd", "VDD", 2, 0.45, 1),
-    ("MQBP2", "qb", "q", "VDD", 1, 0.45, 1),
-    ("MQBP1", "qb", "resetn", "VDD", 1, 0.45, 1),
+    ("MPD", "pb", "pb", "VDD", 1, 4, 1),
 ]
 
 GAP = 1.2
 VSS_RAIL = (0.0, 1.0)
 NMOS_BASE = 2.0
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.0
 
 
 def device_width(l, ng):
     return 0.3 + ng * (l + 0.38)
 
 
-def row_positions(side, centre, xc):
-    # x of every device's diffusion origin; B side is the mirror of A about xc
-    widths = [device_width(d[5], d[6]) for d in centre]
-    span = sum(widths) + GAP * (len(widths) - 1)
+def row_positions(side_a, side_b, end, xc):
+    # x of every device's diffusion origin: B mirrors A about xc, the shared stages follow B
     placed = []
-    x = xc - span / 2
-    for dev, width in zip(centre, widths):
-        placed.append((dev, x, False))
-        x += width + GAP
-    x = xc - span / 2 - GAP
-    for dev_a in side[0]:
-        width = device_width(dev_a[5], dev_a[6])
-        x -= width
+    x = xc - GAP / 2
+    for dev_a, dev_b in zip(side_a, side_b):
+        x -= device_width(dev_a[5], dev_a[6])
         placed.append((dev_a, x, False))
-        placed.append((side[1][side[0].index(dev_a)], 2 * xc - x, True))
+        placed.append((dev_b, 2 * xc - x, True))
         x -= GAP
+    x = 2 * xc - x + GAP
+    for dev in end:
+        placed.append((dev, x, False))
+        x += device_width(dev[5], dev[6]) + GAP
     return placed
 
 
-pins = {}   # net -> list of (x, kind) with kind "n" (Metal2 from below) or "p" (Metal4 from above)
+pins = {}   # net -> (x, y, "n" for a Metal2 vertical from below or "p" for Metal4 from above)
 
 
 def place(dev, x0, mirrored, pmos, yref):
@@ -165,6 +162,11 @@ def place(dev, x0, mirrored, pmos, yref):
     xg, yg = gates[0], finger + 0.40
     square("Cont", xg, yg, 0.08, trans)
     box("Metal1", xg - 0.155, finger + 0.22, xg + 0.155, finger + 0.58, trans)
+    if l < 1.5:
+        # gate pin moved out past the source strip, so its vertical does not run
+        # 0.2 um from the drain's all the way to the channel
+        box("Metal1", -0.605, finger + 0.22, xg, finger + 0.58, trans)
+        xg = -0.45
     terminals = [(xg, yg, gate)]
 
     yv = max(finger - 0.145, 0.145)
@@ -190,28 +192,51 @@ def place(dev, x0, mirrored, pmos, yref):
 
 
 # NMOS row
-XC = 60.0
-for dev, x0, mirrored in row_positions((NMOS_SIDE_A, NMOS_SIDE_B), NMOS_CENTRE, XC):
+XC = 3.0 + max(sum(device_width(d[5], d[6]) + GAP for d in side) for side in (NMOS_SIDE_A, PMOS_SIDE_A))
+for dev, x0, mirrored in row_positions(NMOS_SIDE_A, NMOS_SIDE_B, NMOS_END, XC):
     place(dev, x0, mirrored, False, NMOS_BASE)
-nmos_top = max(NMOS_BASE + d[4] / d[6] + 0.6 for d in NMOS_SIDE_A + NMOS_CENTRE)
+nmos_top = max(NMOS_BASE + d[4] / d[6] + 0.6 for d in NMOS_SIDE_A + NMOS_END)
 
-# channel: one Metal3 track per net
-ALL = NMOS_SIDE_A + NMOS_SIDE_B + NMOS_CENTRE + PMOS_SIDE_A + PMOS_SIDE_B + PMOS_CENTRE
+# channel: Metal3 tracks
+ALL = NMOS_SIDE_A + NMOS_SIDE_B + NMOS_END + PMOS_SIDE_A + PMOS_SIDE_B + PMOS_END
 nets = {net for dev in ALL for net in dev[1:4]} - {"VDD", "VSS"}
-nets = sorted(nets, key=lambda net: (net not in ("TAP", "TAPB", "ILIM", "CLK"), net))
+# tracks, bottom to top; nets on one track share it side by side. A net never runs
+# beside its own complement, to keep Miller coupling off the slow nodes.
+TRACKS = [
+    ["s2", "TAP", "TAPB", "r2", "qm"],
+    ["s1", "xa", "xb", "r1", "qbm"],
+    ["A", "resetn"],
+    ["kam", "ya", "yb", "kbm", "CLK"],
+    ["B"],
+    ["fa", "fb", "qd"],
+    ["as"],
+    ["ILIM"],
+    ["ab"],
+    ["pb"],
+    ["ka", "kb"],
+    ["bb"],
+    ["kda", "kdb"],
+    ["q"],
+    ["bs"],
+    ["setn"],
+    ["qb"],
+]
+assert sorted(net for row in TRACKS for net in row) == sorted(nets)
 channel_bottom = nmos_top + 0.6
-track = {net: channel_bottom + TRACK_PITCH * k for k, net in enumerate(nets)}
-channel_top = channel_bottom + TRACK_PITCH * len(nets)
+track = {net: channel_bottom + TRACK_PITCH * k for k, row in enumerate(TRACKS) for net in row}
+channel_top = channel_bottom + TRACK_PITCH * len(TRACKS)
 
 # PMOS row, flipped so the gates face the channel
-pmos_finger = max(d[4] / d[6] for d in PMOS_SIDE_A + PMOS_CENTRE)
+pmos_finger = max(d[4] / d[6] for d in PMOS_SIDE_A + PMOS_END)
 PMOS_BASE = channel_top + 0.6 + pmos_finger + 0.6
-for dev, x0, mirrored in row_positions((PMOS_SIDE_A, PMOS_SIDE_B), PMOS_CENTRE, XC):
+for dev, x0, mirrored in row_positions(PMOS_SIDE_A, PMOS_SIDE_B, PMOS_END, XC):
     place(dev, x0, mirrored, True, PMOS_BASE)
 
 # verticals and tracks
 xs_all = [x for net in pins for x, _, _ in pins[net]]
 x_left, x_right = min(xs_all) - 2.0, max(xs_all) + 2.0
+x_mid = (min(xs_all) + max(xs_all)) / 2
+spans = {}
 for net, points in pins.items():
     yt = track[net]
     for x, y, kind in points:
@@ -224,12 +249,17 @@ for net, points in pins.items():
     xmin = min(p[0] for p in points) - 0.15
     xmax = max(p[0] for p in points) + 0.15
     if xmax - xmin < 2.0:
-        # a lone gate pin gets a stub towards the centre, long enough for its label
-        if xmin < XC:
+        # a lone gate pin gets a stub towards the middle, long enough for its label
+        if xmin < x_mid:
             xmax = xmin + 2.0
         else:
             xmin = xmax - 2.0
+    spans[net] = (xmin, xmax)
     box("Metal3", xmin, yt - 0.15, xmax, yt + 0.15)
+
+for row in TRACKS:
+    ends = sorted(spans[net] for net in row)
+    assert all(right + 0.5 < left for (_, right), (left, _) in zip(ends, ends[1:])), row
 
 # rails and taps
 VDD_RAIL = (PMOS_BASE + 1.2, PMOS_BASE + 2.2)
@@ -247,12 +277,12 @@ box("ThickGateOx", x_left, NMOS_BASE - 0.6, x_right, nmos_top + 0.2)
 
 # ILIM reservoir CD: top plate to the ILIM track, bottom plate to VSS
 cap = layout.create_cell("cmim", "SG13_dev", {"w": "10u", "l": "10u"})
-cap_y = VSS_RAIL[1] + 3.0
+cap_y = track["ILIM"] - 5.0
 top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(cap_x, cap_y))))
 up = layout.create_cell("via_stack", "SG13_dev",
                         {"vn_columns": 2, "vn_rows": 2, "b_layer": "Metal3", "t_layer": "TopMetal1"})
 ilim_y = track["ILIM"]
-box("Metal3", min(p[0] for p in pins["ILIM"]), ilim_y - 0.15, cap_x - 2.5, ilim_y + 0.15)
+box("Metal3", spans["ILIM"][1] - 1.0, ilim_y - 0.15, cap_x - 2.5, ilim_y + 0.15)
 top.insert(pya.DCellInstArray(up.cell_index(), pya.DTrans(pya.DVector(cap_x - 2.5, ilim_y))))
 box("TopMetal1", cap_x - 3.32, ilim_y - 0.82, cap_x + 1.0, ilim_y + 0.82)
 down = layout.create_cell("via_stack", "SG13_dev",
@@ -267,3 +297,11 @@ for net in ("TAP", "TAPB", "ILIM", "CLK"):
     label("Metal3.text", net, min(p[0] for p in pins[net]), track[net])
 
 layout.write(sys.argv[1])
+
+# optional picture: python3 layout/kumosc_restorer.py OUT.gds doc/layout_restorer.png
+if len(sys.argv) > 2:
+    view = pya.LayoutView()
+    view.load_layout(sys.argv[1])
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 1200, 700)

@@ -11,7 +11,7 @@ layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("kumosc_ring")
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
           "ThickGateOx": (44, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25)}
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
@@ -67,15 +67,18 @@ def mos(kind, x, y, width, fingers=1):
     return stripes, gates
 
 
-# rows (um): NMOS active from 0 to its width, PMOS active from 9.3 up
+# rows (um): NMOS active from 0 to its width, PMOS active from P_BOT up
 N_TOP = 4.0
-P_BOT = 9.3
-P_TOP = 21.3
+P_BOT = 12.2
+P_TOP = P_BOT + 12.0
 VSS_RAIL = (-2.2, -1.2)
-VRING_RAIL = (22.5, 23.5)
+VRING_RAIL = (P_TOP + 1.2, P_TOP + 2.2)
+P_DRAIN = P_BOT + 2.85
+P_SOURCE = P_BOT + 8.85
+CAP_ROW = VRING_RAIL[1]
 N_BAR = N_TOP + 0.33
 P_BAR = P_BOT - 0.33
-TRACKS = [5.3 + 0.8 * j for j in range(5)]
+TRACKS = [5.1 + 1.5 * j for j in range(5)]
 PITCH = 16.0
 SPLIT_X = 5 * PITCH + 1.0
 X_IN = 5.0
@@ -131,17 +134,17 @@ def stage(k, x0):
 
     # PMOS drains and range sources on Metal2
     for x in [pm_stripes[1]] + pr_stripes[1::2]:
-        via(x, 12.15, "Metal1", "Metal2")
+        via(x, P_DRAIN, "Metal1", "Metal2")
     for x in pr_stripes[0::2]:
-        via(x, 18.15, "Metal1", "Metal2")
-    hwire("Metal2", pm_stripes[1] - 0.15, pr_stripes[-2] + 0.15, 12.15, 0.3)
-    hwire("Metal2", pr_stripes[0] - 0.15, sp_switch[1] + 0.15, 18.15, 0.3)
+        via(x, P_SOURCE, "Metal1", "Metal2")
+    hwire("Metal2", pm_stripes[1] - 0.15, pr_stripes[-2] + 0.15, P_DRAIN, 0.3)
+    hwire("Metal2", pr_stripes[0] - 0.15, sp_switch[1] + 0.15, P_SOURCE, 0.3)
 
     # stage output: both drain straps, its ring track and the node capacitor
     x_out = x0 + X_OUT
     via(x_out, 3.05, "Metal2", "Metal3")
-    via(x_out, 12.15, "Metal2", "Metal3")
-    vwire("Metal3", x_out, -3.4, 12.25, 0.2)
+    via(x_out, P_DRAIN, "Metal2", "Metal3")
+    vwire("Metal3", x_out, -3.4, P_DRAIN + 0.1, 0.2)
     via(x_out, node_out, "Metal3", "Metal4")
 
     # VRING and sp from the PMOS-source switch
@@ -149,8 +152,8 @@ def stage(k, x0):
     vwire("Metal3", sp_switch[0], 1.9, VRING_RAIL[0] + 0.5, 0.2)
     via(sp_switch[0], VRING_RAIL[0] + 0.5, "Metal1", "Metal3")
     via(sp_switch[1], 2.0, "Metal1", "Metal3")
-    via(sp_switch[1], 18.15, "Metal2", "Metal3")
-    vwire("Metal3", sp_switch[1], 1.9, 25.0, 0.2)
+    via(sp_switch[1], P_SOURCE, "Metal2", "Metal3")
+    vwire("Metal3", sp_switch[1], 1.9, CAP_ROW + 1.5, 0.2)
 
     # sn down to its capacitor
     via(sn_switch[1], 0.95, "Metal2", "Metal3")
@@ -168,12 +171,12 @@ def stage(k, x0):
         box("TopMetal1", x_plate - 0.82, -6.0, x_plate + 0.82, -2.58)
 
     # CSP on a VRING plate above the VRING rail
-    place(pcell("cmim", w="7.2u", l="7.2u"), x0 + 5.3, 26.6)
-    box("Metal5", x0 + 4.7, 26.0, x0 + 13.1, 34.4)
-    box("Metal5", x0 + 5.5, VRING_RAIL[0], x0 + 7.0, 26.0)
-    via(x0 + 6.25, 23.0, "Metal1", "Metal5", 2)
-    via(sp_switch[1], 25.0, "Metal3", "TopMetal1", 2)
-    box("TopMetal1", sp_switch[1] - 0.82, 24.18, sp_switch[1] + 0.82, 27.6)
+    place(pcell("cmim", w="7.2u", l="7.2u"), x0 + 5.3, CAP_ROW + 3.1)
+    box("Metal5", x0 + 4.7, CAP_ROW + 2.5, x0 + 13.1, CAP_ROW + 10.9)
+    box("Metal5", x0 + 5.5, VRING_RAIL[0], x0 + 7.0, CAP_ROW + 2.5)
+    via(x0 + 6.25, sum(VRING_RAIL) / 2, "Metal1", "Metal5", 2)
+    via(sp_switch[1], CAP_ROW + 1.5, "Metal3", "TopMetal1", 2)
+    box("TopMetal1", sp_switch[1] - 0.82, CAP_ROW + 0.68, sp_switch[1] + 0.82, CAP_ROW + 4.1)
 
 
 for k in range(5):
@@ -242,6 +245,7 @@ label("Metal2", "TAPB", links["TAPB"][1], 8.0)
 
 layout.write(sys.argv[1])
 
+# optional picture for the docs: a second argument names the PNG
 if len(sys.argv) > 2:
     view = pya.LayoutView()
     view.load_layout(sys.argv[1])

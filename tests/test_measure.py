@@ -286,3 +286,61 @@ def test_extra_columns_are_ignored(tmp_path):
     np.savetxt(tmp_path / "clk.txt", np.column_stack([data, data[:, :1], data[:, 1] * 0 + 0.7]))
     write_quiet_latch(tmp_path, steady(1.0))
     assert measure.frequency(tmp_path)["freq_mhz"] == pytest.approx(1.0, rel=1e-4)
+
+
+# Supply step and RANGE toggle
+
+def write_event(path, at, before=3.0, after=2.9, stop=40e-6):
+    time = np.array([0.0, at - 0.5e-6, at + 0.5e-6, stop])
+    np.savetxt(path, np.column_stack([time, [before, before, after, after]]), fmt="%.8e")
+
+
+def step_edges(before, after_periods):
+    """Rising edges 1 us apart up to 10 us, then the given periods."""
+    return np.concatenate([np.arange(1, 11) * 1e-6, 10e-6 + np.cumsum(after_periods)])
+
+
+def test_step_recovery_and_pulses(tmp_path):
+    # event at 10.2 us; the first whole period after it is 4% long, then 1.26 and 1.25 us
+    edges = step_edges(1e-6, [1.5e-6, 1.3e-6, 1.26e-6] + [1.25e-6] * 12)
+    write_clock(tmp_path / "clk.txt", edges, 0.5)
+    write_event(tmp_path / "event.txt", 10.2e-6)
+    result = run_cli("step", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["recover_us"] == pytest.approx(12.8 - 10.2, abs=0.01)
+    assert values["min_pulse_pct"] == pytest.approx(50, abs=1)
+    assert values["freq_before_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert values["freq_after_mhz"] == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("after", [0.8e-6, 1.25e-6])
+def test_step_pulse_against_the_shorter_period(tmp_path, after):
+    edges = step_edges(1e-6, [after] * 14)
+    write_clock(tmp_path / "clk.txt", edges, 0.5)
+    write_event(tmp_path / "event.txt", 10.2e-6)
+    values = measure.step(tmp_path)
+    # half of the shorter period over the shorter period, whichever side it is on
+    assert values["min_pulse_pct"] == pytest.approx(100 * min(after, 1e-6) / 2 / min(after, 1e-6), abs=1)
+    assert values["recover_us"] == 0
+
+
+def test_step_finds_a_runt_pulse(tmp_path):
+    # an extra rising edge 0.4 us after the one at 12.5 us: a 0.2 us high pulse
+    edges = step_edges(1e-6, [1.25e-6, 1.25e-6, 0.4e-6, 0.85e-6] + [1.25e-6] * 12)
+    write_clock(tmp_path / "clk.txt", edges, 0.5)
+    write_event(tmp_path / "event.txt", 10.2e-6)
+    values = measure.step(tmp_path)
+    assert values["min_pulse_pct"] == pytest.approx(20, abs=1)
+
+
+def test_step_without_event_fails(tmp_path):
+    write_clock(tmp_path / "clk.txt", step_edges(1e-6, [1e-6] * 14), 0.5)
+    write_event(tmp_path / "event.txt", 10.2e-6, before=3.0, after=3.0)
+    assert_fails("step", tmp_path)
+
+
+def test_step_never_settled_fails(tmp_path):
+    write_clock(tmp_path / "clk.txt", step_edges(1e-6, 1e-6 * 1.03 ** np.arange(14)), 0.5)
+    write_event(tmp_path / "event.txt", 10.2e-6)
+    assert_fails("step", tmp_path)

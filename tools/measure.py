@@ -182,7 +182,52 @@ def startup(folder):
     return {"settle_us": settle_time(*load(folder / "startup.txt")) * 1e6}
 
 
-COMMANDS = {"frequency": frequency, "spread": spread, "supply": supply, "startup": startup}
+def event_time(path):
+    """First time a `wrdata FILE v(x)` signal crosses halfway between its first and last values."""
+    time, (signal,) = read_wrdata(path, ("v(event)",), exact=True)
+    middle = (signal[0] + signal[-1]) / 2
+    if abs(signal[-1] - signal[0]) < 0.05:
+        raise MeasureError(f"{path}: the signal never changes, so there is no event")
+    past = np.flatnonzero((signal - middle) * np.sign(signal[-1] - signal[0]) >= 0)[0]
+    if past == 0:
+        return time[0]
+    fraction = (middle - signal[past - 1]) / (signal[past] - signal[past - 1])
+    return time[past - 1] + fraction * (time[past] - time[past - 1])
+
+
+def disturbance(time, clk, vdd, event):
+    """Shortest CLK pulse against the shorter period, and the recovery time after an event.
+
+    A pulse is a high or a low time. Pulses count from one and a half microseconds
+    before the event, after the start-up of the run has settled. The recovery time
+    runs from the event until every later period is within tolerance of the final one.
+    """
+    rise, fall = crossings(time, clk, vdd)
+    before = np.diff(rise[rise < event])
+    after = np.diff(rise[rise > event])
+    if before.size < 3 or after.size < PERIODS:
+        raise MeasureError(f"{before.size} periods before the event and {after.size} after, "
+                           f"3 and {PERIODS} needed")
+    final = after[-FINAL_PERIODS:].mean()
+    outside = np.flatnonzero(np.abs(after / final - 1) > SETTLE_TOLERANCE)
+    first_good = outside[-1] + 1 if outside.size else 0
+    if after.size - first_good < FINAL_PERIODS:
+        raise MeasureError("the clock had not settled again by the end of the run")
+    recover = rise[rise > event][first_good] - event if outside.size else 0.0
+
+    edges = np.sort(np.concatenate([rise, fall]))
+    pulses = np.diff(edges[edges > event - 1.5e-6])
+    shorter = min(before[-3:].mean(), final)
+    return {"min_pulse_pct": pulses.min() / shorter * 100, "recover_us": recover * 1e6,
+            "freq_before_mhz": 1e-6 / before[-3:].mean(), "freq_after_mhz": 1e-6 / final}
+
+
+def step(folder):
+    return disturbance(*load(folder / "clk.txt"), event_time(folder / "event.txt"))
+
+
+COMMANDS = {"frequency": frequency, "spread": spread, "supply": supply, "startup": startup,
+            "step": step}
 
 
 def main(argv=None):

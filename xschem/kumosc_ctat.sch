@@ -45,6 +45,7 @@ C {lab_pin.sym} 80 840 0 1 {name=l20 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 120 810 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 840 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {CTAT master} 60 780 0 0 0.25 0.25 {}
+T {five units: the count sets the CTAT share in steps between whole output units} 160 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MC2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
 C {lab_pin.sym} 120 1030 0 0 {name=l23 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 80 1000 0 1 {name=l24 sig_type=std_logic lab=VGC}
@@ -60,3 +61,8 @@ C {lab_pin.sym} 540 70 0 0 {name=l31 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 500 40 0 1 {name=l32 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 540 10 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 40 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=MC5 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 500 200 0 1 {name=l36 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 540 170 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 200 0 0 {name=l38 sig_type=std_logic lab=VDD}

@@ -1,0 +1,22 @@
+* kumosc through a RANGE toggle at 4 us, from low to high (range 0) or from high to low (range 1)
+.param vdd=3.3 range=0
+.include cells/kumosc.spice
+
+* rail, load and a RANGE pin driven as in the fixture, toggled after the start
+Rsupply vsrc vdd 1m
+Cdecap vdd 0 100p
+Vsupply vsrc 0 {vdd}
+Vrange rangesrc 0 PWL(0 {range*vdd} 4u {range*vdd} 4.005u {(1-range)*vdd})
+Rrange rangesrc range 1k
+Crange range 0 0.5p
+Cload clk 0 50f
+xdut vdd 0 range clk kumosc
+.include benches/start.spice
+
+.control
+set num_threads=1
+tran 2n 40u
+wrdata clk.txt v(clk) v(vdd)
+wrdata event.txt v(range)
+.endc
+.end
