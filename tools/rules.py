@@ -111,9 +111,9 @@ def main(argv=None):
         sys.exit(f"rules: {error}")
     lines = []
     for name, worst, far, counts in results:
-        lines.append(f"{name}.lu_b_worst_um = {worst:.3f}")
-        lines.append(f"{name}.lu_b_violations = {far}")
-        lines.append(f"{name}.wide_space_violations = {sum(counts.values())}")
+        lines.append(f"lu_b_worst_um_{name} = {worst:.3f}")
+        lines.append(f"lu_b_violations_{name} = {far}")
+        lines.append(f"wide_space_violations_{name} = {sum(counts.values())}")
         for rule, count in counts.items():
             if count:
                 print(f"{name}: {count} violations of {rule}", file=sys.stderr)
