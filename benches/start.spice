@@ -13,11 +13,11 @@
 .nodeset v(xdut.xbias.xota1.x)=0.7 v(xdut.xbias.xota1.z)=0.7
 .nodeset v(xdut.xbias.xota2.x)=0.7 v(xdut.xbias.xota2.z)=0.7
 
+* The period is within 100 ppm of its final value two periods after the kick in the low
+* range and six in the high range, at tt, ss and ff. The window holds six whole periods,
+* wherever the first edge falls, down to 0.74 MHz and 2.8 MHz.
 * a 1 ns charge pulse into one ring node breaks the DC balance point
 Ikick 0 xdut.xring.n1 PULSE(0 2u 10n 1n 1n 1n 1)
 
-* The period is within 100 ppm of its final value two periods after the kick in the low
-* range and six in the high range, at tt, ss and ff. The window holds six periods down to
-* 0.77 MHz and 2.9 MHz.
 .csparam tsettle={3u - range*1.5u}
-.csparam twindow={7.8u - range*5.73u}
+.csparam twindow={9.5u - range*7u}
