@@ -69,47 +69,86 @@ specification's model row and every extracted figure are still open.
 
 ## Blocks
 
-| Cell | Source | Contents |
-|---|---|---|
-| kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops |
-| kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs |
-| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, CTAT master |
-| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches, RANGE_S driver, ILIM |
-| kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter |
-| kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, SR latch, output |
-| kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) |
-| kumosc | `cells/kumosc.spice` | top level (hand-written) |
+| Cell | Source | Contents | Layout |
+|---|---|---|---|
+| kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | not drawn |
+| kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | not drawn |
+| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, five-unit CTAT master | not drawn |
+| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 131.7 by 64.0 um |
+| kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 92.6 by 50.1 um |
+| kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 118.9 by 31.4 um |
+| kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) | |
+| kumosc | `cells/kumosc.spice` | top level (hand-written) | |
 
 Each leaf cell is written as a short device list in `cells/*.cir`, with the reason for each
 size beside the device. `tools/cir2sch.py` types it out as the xschem schematic and symbol in
 `xschem/`, which are committed beside it, and xschem netlists the schematics into
 `build/schematic/`. `make test` fails when a schematic is out of date with its device list.
 
+## Layout
+
+Each drawn block is one KLayout script in `layout/` that places the kit's PCells one at a
+time and draws the wires as plain shapes. `make gds` writes the GDS to `build/gds/`. Each
+drawn block has a sign-off configuration of kind analog of its own
+(`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
+with the kit's DRC, an LVS match and one row from a short bench of that block alone.
+
+| Block | Matching | Row of its own (extracted, worst corner) |
+|---|---|---|
+| mirror | 35 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9985 at ff_hot (3.92 to 4.08) |
+| ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.461 V at ff_hot (0.4 to 0.8 V) |
+| restorer | A and B halves mirror images about one centre line | duty cycle with complementary taps, 49.98% at ff_hot (40 to 60%) |
+
+The ring's configuration also carries a planted drawing slip (the range fingers' NMOS drains
+left off their strap), which its LVS catches. `tools/rules.py` measures two of the kit's rules
+on every drawn block, as a bench of the whole-circuit configuration: LU.b (every N+ Activ
+outside an n-well within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f,
+Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
+`doc/layout_ring.png` and `doc/layout_restorer.png`.
+
+The whole-circuit benches simulate the extracted mirror. The ring and restorer are drawn and
+pass their own configurations, but the whole circuit does not hold its rows with them yet
+(Design failures, Whole circuit with the extracted restorer and with the extracted ring), so
+it still simulates their schematics with the estimated wires of `cells/kumosc_wires.spice`.
+The bias blocks are not drawn yet.
+
 ## Use
 
-The project needs xschem, ngspice, Python 3 with numpy and pytest, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine (`signoff help`).
+The project needs xschem, ngspice, KLayout with the kit's PCells (`$PYTHON_EXE`), Python 3 with
+numpy, pytest and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on this machine (`signoff help`).
 
 Run the oscillator at the typical corner in both ranges, printing frequency, duty cycle and
 supply current:
 
     make typical
 
-Run the tests (schematics in step with their device lists, and the measurement scripts):
+Run the tests (schematics in step with their device lists, the measurement scripts and the
+rule script):
 
     make test
 
-The whole sign-off is `signoff run signoff/kumosc.toml`, which `.ci/run` calls after building
-everything from source. Its last line is SIGNOFF PASS, OPEN, PARTIAL or FAIL, and only
-SIGNOFF PASS is signed off. OPEN means that everything that failed is listed in
-`signoff/pending`.
+Build the layouts, and run each block's shortest bench at the crossings that the sign-off
+corners leave out (recorded in `doc/crossings.rst`, not part of CI):
+
+    make gds
+    make crossings
+
+The whole sign-off is `signoff run` on every configuration in `signoff/`, which `.ci/run`
+calls after building everything from source. Its last line is SIGNOFF PASS, OPEN, PARTIAL or
+FAIL, and only SIGNOFF PASS is signed off. OPEN means that everything that failed is listed
+in `signoff/pending`.
 
 ## Testbenches
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` at each corner of the
-specification. The top-level benches start from the DC operating point with a 1 ns kick into
-one ring node, wait at least five periods, and measure ten. `tools/measure.py` turns the saved CLK
-waveforms into frequency, duty cycle, swing, spread and settling time.
+specification. The top-level benches find the operating point with the splitter's first node
+held low, start the ring with a 1 ns kick into one ring node, wait 3 us (low range) or 1.5 us
+(high range), which is two and six periods after which the period is within 100 ppm of its
+final value, and measure six periods. The start-up bench measures ten periods after the clock
+has settled. The supply-step and RANGE-toggle benches disturb a running clock at 4 us.
+`tools/measure.py` turns the saved CLK waveforms into frequency, duty cycle, swing, spread,
+settling and recovery times and the shortest pulse.
 
 The CPU time of each bench in the same run, summed over its runs (one core each; runs that
 stopped early count up to the point where they stopped):
