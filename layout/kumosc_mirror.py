@@ -1,15 +1,9 @@
 # kumosc_mirror layout, placed from the kit's PCells
-import os
 import sys
 
-pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [pdk, pdk + "/pycell4klayout-api/source/python"]
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from kit import finish, new_layout, pya
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("kumosc_mirror")
+layout, top = new_layout("kumosc_mirror")
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "m5": (67, 0),
@@ -283,13 +277,4 @@ label("VGC", "m2text", 1.0, GATE["VGC"])
 for net in ("IB_CAS", "RANGE", "RANGE_S", "VRING", "ILIM"):
     label(net, "m2text", min(track_x[net]), track_y[net])
 
-layout.write(sys.argv[1])
-
-# optional picture for the documentation: kumosc_mirror.py OUT.gds --png OUT.png
-if "--png" in sys.argv:
-    view = pya.LayoutView()
-    view.load_layout(sys.argv[1])
-    view.load_layer_props(os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[sys.argv.index("--png") + 1], 1100, 540)
+finish(layout, sys.argv, (1100, 540))

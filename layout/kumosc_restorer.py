@@ -1,15 +1,9 @@
 # kumosc_restorer layout: A half, shared latch and bias, B half mirrored; MIM under the VSS rail
-import os
 import sys
 
-pdk = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [pdk, pdk + "/pycell4klayout-api/source/python"]
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from kit import finish, new_layout, pya
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("kumosc_restorer")
+layout, top = new_layout("kumosc_restorer")
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -340,12 +334,4 @@ label("Metal1.text", "VDD", x_left + 1.0, sum(VDD_RAIL) / 2)
 for net in ("TAP", "TAPB", "ILIM", "CLK"):
     label("Metal3.text", net, sum(spans[net]) / 2, track[net])
 
-layout.write(sys.argv[1])
-
-# optional picture: python3 layout/kumosc_restorer.py OUT.gds doc/layout_restorer.png
-if len(sys.argv) > 2:
-    view = pya.LayoutView()
-    view.load_layout(sys.argv[1])
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 1200, 700)
+finish(layout, sys.argv)

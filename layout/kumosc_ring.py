@@ -1,15 +1,9 @@
 # kumosc_ring: five ring stages in a row, phase splitter after stage 5
-import os
 import sys
 
-kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
-import pya
-import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+from kit import finish, new_layout, pya
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("kumosc_ring")
+layout, top = new_layout("kumosc_ring")
 
 LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
@@ -243,12 +237,4 @@ label("Metal2", "RANGE_S", 0.565, N_BAR)
 label("Metal2", "TAP", links["TAP"][1], 8.0)
 label("Metal2", "TAPB", links["TAPB"][1], 8.0)
 
-layout.write(sys.argv[1])
-
-# optional picture for the docs: a second argument names the PNG
-if len(sys.argv) > 2:
-    view = pya.LayoutView()
-    view.load_layout(sys.argv[1])
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 1200, 700)
+finish(layout, sys.argv)

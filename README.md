@@ -76,7 +76,7 @@ specification's model row and every extracted figure are still open.
 | kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, five-unit CTAT master | not drawn |
 | kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 131.7 by 64.0 um |
 | kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 92.6 by 50.1 um |
-| kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 118.9 by 31.4 um |
+| kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 45 by 40 um |
 | kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) | |
 | kumosc | `cells/kumosc.spice` | top level (hand-written) | |
 
@@ -97,7 +97,7 @@ with the kit's DRC, an LVS match and one row from a short bench of that block al
 |---|---|---|
 | mirror | 35 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9985 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.461 V at ff_hot (0.4 to 0.8 V) |
-| restorer | A and B halves mirror images about one centre line | duty cycle with complementary taps, 49.98% at ff_hot (40 to 60%) |
+| restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.60% at ff_hot (40 to 60%) |
 
 The ring's configuration also carries a planted drawing slip (the range fingers' NMOS drains
 left off their strap), which its LVS catches. `tools/rules.py` measures two of the kit's rules
@@ -106,11 +106,11 @@ outside an n-well within 20 um of a substrate tie) and the wide-metal spacings M
 Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
 `doc/layout_ring.png` and `doc/layout_restorer.png`.
 
-The whole-circuit benches simulate the extracted mirror. The ring and restorer are drawn and
-pass their own configurations, but the whole circuit does not hold its rows with them yet
-(Design failures, Whole circuit with the extracted restorer and with the extracted ring), so
-it still simulates their schematics with the estimated wires of `cells/kumosc_wires.spice`.
-The bias blocks are not drawn yet.
+The whole-circuit benches simulate the extracted mirror and restorer. The ring is drawn and
+passes its own configuration, but the whole circuit does not hold its rows with it yet
+(Design failures, Whole circuit with the extracted ring), so it still simulates the ring's
+schematic with the estimated node wires of `cells/kumosc_wires.spice`. The bias blocks and
+the top-level wiring are not drawn yet, and their wires are estimated there too.
 
 ## Use
 
