@@ -67,6 +67,36 @@ The spread misses because the CTAT share overcompensates: the frequency falls by
 The Verilog-A model, the layouts and the extracted runs do not exist yet, so the
 specification's model row and every extracted figure are still open.
 
+## Temperature compensation
+
+A current-fed ring settles at the ring supply VRING where it draws the fed current, and its
+frequency rises with temperature at a fixed current because VRING falls. The mirror feeds
+the ring from two kinds of units on the same 2u/25u device: constant units on VG and CTAT
+units on VGC. We measured the ring on each current alone with the spread bench (schematic,
+low range, 3.3 V, five temperatures), once with all seven output units on VG and once with
+all seven on VGC:
+
+| Corner | Ring on the constant current | Ring on the CTAT current |
+|---|---|---|
+| tt | +1389 ppm/K | -4689 ppm/K |
+| ss_cold | +1260 ppm/K | -4155 ppm/K |
+| ff_hot | +1537 ppm/K | -4936 ppm/K |
+
+The CTAT figures come from the four (tt, ss_cold) or three (ff_hot) temperatures at which the
+slow clock still left ten periods in the bench's window of that time. Because the frequency
+is close to proportional to the fed current, the frequency at a given share is close to the
+weighted sum of the two curves, so we picked the share with the smallest worst-corner
+spread of that sum, about 0.22 of the current at 27 C. The share moves in steps set by two
+counts: the output units (7 in the low range) and the units of the CTAT master in the ctat
+block, which divide the CTAT current. With 2 CTAT output units the share is 0.26, 0.218 and
+0.189 for a CTAT master of 4, 5 and 6 units, and 3 CTAT units give 0.247 and 0.273 with 8
+and 7. We chose 5 constant and 2 CTAT output units with a five-unit CTAT master, which gives
+a share of 0.218 (current bench, tt) and 1.004 MHz and 3.990 MHz at tt without a trim.
+
+The fine steps that were asked for, about 2% of the ring current, were first tried with
+0.3u by 30u output units. They did not track the 2u/25u masters over temperature and the
+spread rose to 16 to 20% (Design failures, Temperature spread), so the steps are now 3 to 4%.
+
 ## Blocks
 
 | Cell | Source | Contents | Layout |
