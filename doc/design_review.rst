@@ -181,3 +181,12 @@ of its benches.
      - None kept. Three splitters with alike edges skewed the duty cycle further (design
        failures, Phase splitter edges).
      - duty_typ and duty rows at every corner, on the extracted ring and restorer.
+   * - 5
+     - Through a RANGE toggle from low to high at -40 C the shortest CLK pulse is 35% of the
+       high-range period (supply-step and RANGE-toggle benches, schematic). The NMOS range
+       switch of each ring stage conducts once RANGE_S passes about 0.6 V, the NMOS switch on
+       the PMOS side only once RANGE_S is a threshold above VRING, so for part of the ramp
+       each stage has four times the NMOS width but not the PMOS width.
+     - moderate
+     - None yet. The two switches must turn on together.
+     - toggle_pulse row, pending.
