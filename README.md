@@ -29,43 +29,49 @@ Every device is an sg13_hv MOS, npn13G2, rppd or cap_cmim of the IHP SG13G2 PDK.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), simulated with junction
-areas and the estimated wire loads of `cells/kumosc_wires.spice`, at 27 C and 3.3 V unless a
-row says otherwise. They were printed by the whole sign-off run of 2026-12-25 (`signoff run signoff/kumosc.toml`,
-ended 01:45 UTC), and rows that are not met yet are listed in `signoff/pending` with their best
-figure.
+The figures below were printed by the whole sign-off of `signoff/kumosc.toml` in a fresh
+clone on 2026-12-25 (`.ci/run`, started 09:54 UTC). The mirror and restorer are simulated
+from their extracted layouts, the ring, the bias blocks and the top-level wiring from the
+schematic with the estimated wires of `cells/kumosc_wires.spice`. Rows that are not met are
+listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Frequency, low range | 0.95 to 1.05 MHz | 1.035 MHz | tt | met |
-| Frequency, high range | 3.8 to 4.2 MHz | 4.112 MHz | tt | met |
-| Supply current, low range | at most 10 uA (stretch 6 uA) | 5.78 uA | tt | met, stretch met |
-| Supply current, high range | at most 16 uA | 12.95 uA | tt | met |
-| Duty cycle, typical | 45 to 55% | 49.7 to 51.9% | tt, high range | met |
-| Duty cycle, every corner | 40 to 60% | 46.6 to 56.3% | ss_cold, high range | met |
+| Frequency, low range | 0.95 to 1.05 MHz | 1.005 MHz | tt | met |
+| Frequency, high range | 3.8 to 4.2 MHz | 3.994 MHz | tt | met |
+| Temperature spread | at most 7% (stretch 2% at tt) | 3.04%, and 0.23 to 0.48% at tt, in 10 of 12 runs | ff_hot, high range, 2.7 V | 2 runs lose their operating point |
+| Supply change | at most 5% | 0.19% in 16 of 18 runs | ff_hot, high range, 85 C | 2 runs lose their operating point |
+| Supply current, low range | at most 10 uA (stretch 6 uA) | 6.40 uA | tt | met, stretch not met |
+| Supply current, high range | at most 16 uA | 15.40 uA | tt | met |
+| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 42.8 us | ss_cold, 85 C | met |
+| Mismatch, sigma over mean | at most 3% | 1.64% over 28 of 30 samples | tt | 2 samples lose their operating point |
+| Duty cycle, typical | 45 to 55% | 46.2 to 48.9% | tt, high range | met |
+| Duty cycle, every corner | 40 to 60% | 42.1 to 53.3% | ff_hot, high range | met |
 | Output swing | at least 95% of VDD | 100% | every corner | met |
-| Phase margin, constant loop | at least 45 deg | 57.5 deg | ff_hot | met |
-| Gain margin, constant loop | at least 10 dB | 11.2 dB | ss_cold | met |
+| Phase margin, constant loop | at least 45 deg | 55.6 deg | ff_hot | met |
+| Gain margin, constant loop | at least 10 dB | 11.9 dB | ss_cold | met |
 | Phase margin, CTAT loop | at least 45 deg | 94.1 deg | ff_hot | met |
 | Gain margin, CTAT loop | at least 10 dB | 11.2 dB | ss_cold | met |
-| Bias start-up, 10 us ramp | at most 50 us | 47.3 us | ss_cold, 85 C | met |
+| Bias start-up, 10 us ramp | at most 50 us | 45.2 us | ss_cold, 85 C | met |
 | Bias start-up, 1 ms ramp | at most 50 us | 0 us | every corner | met |
-| Largest npn13G2 VCE | at most 1 V | 0.72 V | ss_cold, -40 C | met |
-| CTAT share of the ring current | at most 0.5 | 0.395 | tt | met |
-| Restorer latch pulse | at most 25 ns | 0.66 ns | ss_cold | met |
+| Largest npn13G2 VCE | at most 1 V | 0.72 V | tt, -40 C | met |
+| CTAT share of the ring current | at most 0.5 | 0.218 | tt | met |
+| Restorer latch pulse | at most 25 ns | 1.11 ns | ss_cold | met |
 | Restorer latch overlap | 0 ns | 0 ns | every corner | met |
-| Temperature spread | at most 7% (stretch 2%) | 13.4 to 15.1% in 7 of 12 runs | ss_cold | not met |
-| Supply change | at most 5% | up to 0.21% in 11 of 18 runs | ff_hot, high range | 7 runs stop in ngspice |
-| Start-up, 0 to 2.7 V in 10 us | at most 150 us | up to 34.0 us in 4 of 6 runs | ss_cold, -40 C | 2 runs stop in ngspice |
-| Mismatch, sigma over mean | at most 3% | 1.39% over 20 of 30 samples | tt | 10 samples stop in ngspice |
+| Supply step at -40 C, shortest pulse | at least 40% | 46.3% | 3.6 to 2.7 V | met |
+| Supply step at -40 C, recovery | at most 20 us | 0 us | both steps | met |
+| RANGE toggle at -40 C, shortest pulse | at least 40% | 37.4% | low to high | not met |
+| RANGE toggle at -40 C, settling | at most 25 us | 10.5 us from high to low | | met where measured |
+| Bias start-up at -40 C over 30 samples | at most 50 us | 45.1 us over 29 samples | tt | 1 sample stops in ngspice |
+| LU.b, every drawn block | at most 20 um | 9.8 um | restorer | met |
+| Wide-metal spacing, every drawn block | 0 | 0 | | met |
 | Model against transistors | at most 2% | none | | no model yet |
 
-The spread misses because the CTAT share overcompensates: the frequency falls by about
-1100 ppm/K. About a third of the spread, supply, start-up and mismatch runs stop with
-"timestep too small" in ngspice, and `doc/failures.rst` records what was tried.
-
-The Verilog-A model, the layouts and the extracted runs do not exist yet, so the
-specification's model row and every extracted figure are still open.
+The drawn blocks' own configurations (`signoff/kumosc_mirror.toml`, `kumosc_ring.toml`,
+`kumosc_restorer.toml`) pass DRC and LVS, and their rows are given under Layout. The
+crossing runs outside CI are in `doc/crossings.rst`. Of the whole run's transients, 3 of the
+114 spread and supply transients, 2 of the 30 mismatch samples and 1 of the 30 bias start-up
+samples could not run, and none of the rest stopped.
 
 ## Temperature compensation
 
@@ -180,17 +186,22 @@ has settled. The supply-step and RANGE-toggle benches disturb a running clock at
 `tools/measure.py` turns the saved CLK waveforms into frequency, duty cycle, swing, spread,
 settling and recovery times and the shortest pulse.
 
-The CPU time of each bench in the same run, summed over its runs (one core each; runs that
-stopped early count up to the point where they stopped):
+The time of each bench in the same run, summed over its runs (each run on one core; the
+eight cores also ran a crossing run on two more, so these wall times are a little above the
+CPU time):
 
-| Bench | Runs | CPU time | Longest run |
+| Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 49 min | 2.3 min |
-| current | 2 | 6 min | 2.9 min |
-| spread | 12 | 107 min | 11.2 min |
-| supply | 18 | 123 min | 10.9 min |
-| startup | 6 | 70 min | 18.8 min |
-| stability | 3 | under 1 min | under 1 min |
-| bias_startup | 6 | under 1 min | under 1 min |
+| frequency (with 30 mismatch samples) | 36 | 40 min | 1.4 min |
+| current | 2 | 3 min | 1.4 min |
+| spread | 12 | 75 min | 7.1 min |
+| supply | 18 | 64 min | 4.8 min |
+| startup | 6 | 30 min | 6.3 min |
+| supply_step | 2 | 8 min | 3.9 min |
+| range_toggle | 2 | 13 min | 7.6 min |
+| stability, bias_startup (with 30 samples), rules | 40 | 3 min | under 1 min |
 
-The whole run took 49 minutes of wall time on eight cores.
+That is about 235 minutes in all, against an aim of 120 CPU-minutes, and 34 minutes of wall
+time on eight cores. On two cores it would take about two hours, so the budget is not met
+yet and stands in the pending list. The drawn blocks' own configurations add about a minute.
+`.ci/run` prints the wall time of each configuration and the CPU time used so far.
