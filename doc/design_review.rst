@@ -160,7 +160,8 @@ of its benches.
        starts. The operating point holds the splitter's first node low, starts the poly
        resistor nodes at a junction drop, and uses KLU.
      - every transient of the whole sign-off run; the step-sequence batches in the design
-       failures.
+       failures. With the extracted restorer 7 runs of the whole sign-off still cannot run
+       (pending).
    * - 2
      - Eleven devices were 0.15 um wide (MS1 to MS1f, MS3, MS7 and MS8 in iconst, MAN and MBN in
        the restorer), below the kit's 0.30 um for sg13_hv MOS, so the layout could never match.
