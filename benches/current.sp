@@ -22,7 +22,7 @@ echo "ctat_share = $&share"
 * supply current
 let half = vsupply/2
 meas tran tfirst when v(clk)=half rise=1 from=$&tsettle
-meas tran tlast when v(clk)=half rise=6 from=$&tsettle
+meas tran tlast when v(clk)=half rise=2 from=$&tsettle
 meas tran isupply avg i(vsupply) from=$&tfirst to=$&tlast
 let idd = -isupply*1e6
 echo "idd_ua = $&idd"

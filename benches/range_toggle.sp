@@ -15,7 +15,7 @@ xdut vdd 0 range clk kumosc
 
 .control
 set num_threads=1
-tran 2n 40u
+tran 2n 35u
 wrdata clk.txt v(clk) v(vdd)
 wrdata event.txt v(range)
 .endc

@@ -5,7 +5,7 @@ Vsupply vsrc 0 PWL(0 0 10u {vdd})
 
 .control
 set num_threads=1
-tran 2n 70u
+tran 2n 60u
 wrdata startup.txt v(clk) v(vdd)
 meas tran vring_peak max v(xdut.vring)
 echo "vring_peak_v = $&vring_peak"

@@ -6,10 +6,11 @@
 set num_threads=1
 let tstop = tsettle + twindow
 * Each point starts from a fresh operating point: from the last point's running state the
-* operating point failed in some runs.
+* operating point failed in some runs. The supply is set through the vdd parameter, so that
+* the latch held for the operating point (benches/start.spice) is held at this point's rail.
 foreach supply 2.7 3.15 3.6
+  alterparam vdd = $supply
   reset
-  alter vsupply dc=$supply
   tran 2n $&tstop $&tsettle
   wrdata clk_{$supply}.txt v(clk) v(vdd)
 end

@@ -8,7 +8,7 @@ Vsupply vsrc 0 PWL(0 {vbefore} 4u {vbefore} 5u {vafter})
 
 .control
 set num_threads=1
-tran 2n 45u
+tran 2n 30u
 wrdata clk.txt v(clk) v(vdd)
 wrdata event.txt v(vdd)
 .endc

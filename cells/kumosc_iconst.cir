@@ -78,6 +78,11 @@ MS1c sg13_hv_pmos S3 VSS S2 VDD w=0.3u l=100u
 MS1d sg13_hv_pmos S4 VSS S3 VDD w=0.3u l=100u
 MS1e sg13_hv_pmos S5 VSS S4 VDD w=0.3u l=100u
 MS1f sg13_hv_pmos SU VSS S5 VDD w=0.3u l=100u
+CS1 cap_cmim S1 VDD w=4u l=4u ; holds each inner node of the chain to VDD while the channels invert on a cold ramp
+CS2 cap_cmim S2 VDD w=4u l=4u
+CS3 cap_cmim S3 VDD w=4u l=4u
+CS4 cap_cmim S4 VDD w=4u l=4u
+CS5 cap_cmim S5 VDD w=4u l=4u
 CS cap_cmim SU VDD w=14u l=14u ; lifts SU on a fast ramp, before the chain does; sized for the 0.3 um chain
 MS2 sg13_hv_nmos SU VA VSS VSS w=80u l=1u ng=8 ; wide, so it lets go well below the final VA when cold
 MS3 sg13_hv_nmos VG SU VSS VSS w=0.3u l=40u ; pulls the master gate line low, weak to avoid an overshoot

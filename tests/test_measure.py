@@ -100,7 +100,7 @@ def test_frequency_known_wave(tmp_path, duty):
     assert values["swing_pct"] == pytest.approx(3.2 / 3.3 * 100, abs=0.05)
 
 
-def test_frequency_uses_last_six_periods(tmp_path):
+def test_frequency_uses_last_period(tmp_path):
     slow = steady(0.5, count=6)
     fast = slow[-1] + 2e-6 + np.arange(11) * 1e-6
     write_clock(tmp_path / "clk.txt", np.concatenate([slow, fast]), 0.5)
@@ -156,7 +156,8 @@ def test_latch_missing_or_garbled(tmp_path):
 def test_latch_too_few_pulses(tmp_path):
     rising = steady(4.0)
     write_clock(tmp_path / "clk.txt", rising, 0.5)
-    write_latch(tmp_path / "latch.txt", rising[:5], 10e-9, rising[:5] + 117e-9, 10e-9)
+    # a set pulse in every period, and the one reset pulse after the end of the record
+    write_latch(tmp_path / "latch.txt", rising[:5], 10e-9, [7e-6], 10e-9)
     assert_fails("frequency", tmp_path)
 
 

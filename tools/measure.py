@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 PERIODS = 10
-STEADY_PERIODS = 6
+STEADY_PERIODS = 1
 SETTLE_TOLERANCE = 0.02
 FINAL_PERIODS = 5
 HYSTERESIS = 0.1

@@ -373,53 +373,69 @@ C {lab_pin.sym} 3480 710 0 0 {name=l267 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3440 680 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 650 0 0 {name=l269 sig_type=std_logic lab=S5}
 C {lab_pin.sym} 3480 680 0 0 {name=l270 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 3460 840 0 0 {name=CS model=cap_cmim spiceprefix=X m=1 w=14u l=14u}
-C {lab_pin.sym} 3460 810 0 0 {name=l271 sig_type=std_logic lab=SU}
+C {sg13g2_pr/cap_cmim.sym} 3460 840 0 0 {name=CS1 model=cap_cmim spiceprefix=X m=1 w=4u l=4u}
+C {lab_pin.sym} 3460 810 0 0 {name=l271 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 3460 870 0 0 {name=l272 sig_type=std_logic lab=VDD}
-T {lifts SU on a fast ramp, before the chain does; sized for the 0.3 um chain} 3520 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1000 0 0 {name=MS2 model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=80u l=1u}
-C {lab_pin.sym} 3480 970 0 0 {name=l273 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3440 1000 0 1 {name=l274 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 3480 1030 0 0 {name=l275 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3480 1000 0 0 {name=l276 sig_type=std_logic lab=VSS}
-T {wide, so it lets go well below the final VA when cold} 3520 980 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1160 0 0 {name=MS3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
-C {lab_pin.sym} 3480 1130 0 0 {name=l277 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 3440 1160 0 1 {name=l278 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3480 1190 0 0 {name=l279 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3480 1160 0 0 {name=l280 sig_type=std_logic lab=VSS}
-T {pulls the master gate line low, weak to avoid an overshoot} 3520 1140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 40 0 0 {name=MS4 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=2u}
-C {lab_pin.sym} 3900 10 0 0 {name=l281 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3860 40 0 1 {name=l282 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3900 70 0 0 {name=l283 sig_type=std_logic lab=VOTA}
-C {lab_pin.sym} 3900 40 0 0 {name=l284 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 200 0 0 {name=MS5 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=2u}
-C {lab_pin.sym} 3900 170 0 0 {name=l285 sig_type=std_logic lab=VCI}
-C {lab_pin.sym} 3860 200 0 1 {name=l286 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3900 230 0 0 {name=l287 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3900 200 0 0 {name=l288 sig_type=std_logic lab=VSS}
-T {opens the branch cascodes before NB is up} 3940 180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 360 0 0 {name=MSC1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=20u}
-C {lab_pin.sym} 3900 330 0 0 {name=l289 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3860 360 0 1 {name=l290 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3900 390 0 0 {name=l291 sig_type=std_logic lab=SC}
-C {lab_pin.sym} 3900 360 0 0 {name=l292 sig_type=std_logic lab=VSS}
-T {start-up clamp} 3840 300 0 0 0.25 0.25 {}
-T {two VGS on SU keep the VOTA floor below its final value} 3940 340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 520 0 0 {name=MSC2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=20u}
-C {lab_pin.sym} 3900 490 0 0 {name=l293 sig_type=std_logic lab=SC}
-C {lab_pin.sym} 3860 520 0 1 {name=l294 sig_type=std_logic lab=SC}
-C {lab_pin.sym} 3900 550 0 0 {name=l295 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3900 520 0 0 {name=l296 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 680 0 0 {name=MS7 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
-C {lab_pin.sym} 3900 650 0 0 {name=l297 sig_type=std_logic lab=IB_OTA1}
-C {lab_pin.sym} 3860 680 0 1 {name=l298 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3900 710 0 0 {name=l299 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3900 680 0 0 {name=l300 sig_type=std_logic lab=VSS}
-T {OTA bias boost while starting} 3840 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 840 0 0 {name=MS8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
-C {lab_pin.sym} 3900 810 0 0 {name=l301 sig_type=std_logic lab=IB_OTA2}
-C {lab_pin.sym} 3860 840 0 1 {name=l302 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 3900 870 0 0 {name=l303 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3900 840 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {holds each inner node of the chain to VDD while the channels invert on a cold ramp} 3520 820 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3460 1000 0 0 {name=CS2 model=cap_cmim spiceprefix=X m=1 w=4u l=4u}
+C {lab_pin.sym} 3460 970 0 0 {name=l273 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 3460 1030 0 0 {name=l274 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3460 1160 0 0 {name=CS3 model=cap_cmim spiceprefix=X m=1 w=4u l=4u}
+C {lab_pin.sym} 3460 1130 0 0 {name=l275 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 3460 1190 0 0 {name=l276 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3880 40 0 0 {name=CS4 model=cap_cmim spiceprefix=X m=1 w=4u l=4u}
+C {lab_pin.sym} 3880 10 0 0 {name=l277 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 3880 70 0 0 {name=l278 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3880 200 0 0 {name=CS5 model=cap_cmim spiceprefix=X m=1 w=4u l=4u}
+C {lab_pin.sym} 3880 170 0 0 {name=l279 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 3880 230 0 0 {name=l280 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 3880 360 0 0 {name=CS model=cap_cmim spiceprefix=X m=1 w=14u l=14u}
+C {lab_pin.sym} 3880 330 0 0 {name=l281 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3880 390 0 0 {name=l282 sig_type=std_logic lab=VDD}
+T {lifts SU on a fast ramp, before the chain does; sized for the 0.3 um chain} 3940 340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 520 0 0 {name=MS2 model=sg13_hv_nmos spiceprefix=X ng=8 m=1 w=80u l=1u}
+C {lab_pin.sym} 3900 490 0 0 {name=l283 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3860 520 0 1 {name=l284 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 3900 550 0 0 {name=l285 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3900 520 0 0 {name=l286 sig_type=std_logic lab=VSS}
+T {wide, so it lets go well below the final VA when cold} 3940 500 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 680 0 0 {name=MS3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
+C {lab_pin.sym} 3900 650 0 0 {name=l287 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 3860 680 0 1 {name=l288 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3900 710 0 0 {name=l289 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3900 680 0 0 {name=l290 sig_type=std_logic lab=VSS}
+T {pulls the master gate line low, weak to avoid an overshoot} 3940 660 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 840 0 0 {name=MS4 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=2u}
+C {lab_pin.sym} 3900 810 0 0 {name=l291 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3860 840 0 1 {name=l292 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3900 870 0 0 {name=l293 sig_type=std_logic lab=VOTA}
+C {lab_pin.sym} 3900 840 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 1000 0 0 {name=MS5 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=2u}
+C {lab_pin.sym} 3900 970 0 0 {name=l295 sig_type=std_logic lab=VCI}
+C {lab_pin.sym} 3860 1000 0 1 {name=l296 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3900 1030 0 0 {name=l297 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3900 1000 0 0 {name=l298 sig_type=std_logic lab=VSS}
+T {opens the branch cascodes before NB is up} 3940 980 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 1160 0 0 {name=MSC1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=20u}
+C {lab_pin.sym} 3900 1130 0 0 {name=l299 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3860 1160 0 1 {name=l300 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3900 1190 0 0 {name=l301 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 3900 1160 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {start-up clamp} 3840 1100 0 0 0.25 0.25 {}
+T {two VGS on SU keep the VOTA floor below its final value} 3940 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 40 0 0 {name=MSC2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=20u}
+C {lab_pin.sym} 4320 10 0 0 {name=l303 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 4280 40 0 1 {name=l304 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 4320 70 0 0 {name=l305 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 40 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 200 0 0 {name=MS7 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
+C {lab_pin.sym} 4320 170 0 0 {name=l307 sig_type=std_logic lab=IB_OTA1}
+C {lab_pin.sym} 4280 200 0 1 {name=l308 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 4320 230 0 0 {name=l309 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 200 0 0 {name=l310 sig_type=std_logic lab=VSS}
+T {OTA bias boost while starting} 4260 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 360 0 0 {name=MS8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
+C {lab_pin.sym} 4320 330 0 0 {name=l311 sig_type=std_logic lab=IB_OTA2}
+C {lab_pin.sym} 4280 360 0 1 {name=l312 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 4320 390 0 0 {name=l313 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 360 0 0 {name=l314 sig_type=std_logic lab=VSS}
