@@ -160,8 +160,10 @@ of its benches.
        starts. The operating point holds the splitter's first node low, starts the poly
        resistor nodes at a junction drop, and uses KLU.
      - every transient of the whole sign-off run; the step-sequence batches in the design
-       failures. With the extracted restorer 7 runs of the whole sign-off still cannot run
-       (pending).
+       failures. With the extracted restorer, 7 runs still could not run until the
+       operating point also held the restorer's latch and the start-up chain's inner nodes
+       got their capacitors (design failures: Operating point with the extracted restorer;
+       Start-up chain nodes in the cold ramp).
    * - 2
      - Eleven devices were 0.15 um wide (MS1 to MS1f, MS3, MS7 and MS8 in iconst, MAN and MBN in
        the restorer), below the kit's 0.30 um for sg13_hv MOS, so the layout could never match.
@@ -184,10 +186,13 @@ of its benches.
      - duty_typ and duty rows at every corner, on the extracted ring and restorer.
    * - 5
      - Through a RANGE toggle from low to high at -40 C the shortest CLK pulse is 35% of the
-       high-range period (supply-step and RANGE-toggle benches, schematic). The NMOS range
-       switch of each ring stage conducts once RANGE_S passes about 0.6 V, the NMOS switch on
-       the PMOS side only once RANGE_S is a threshold above VRING, so for part of the ramp
-       each stage has four times the NMOS width but not the PMOS width.
+       high-range period (supply-step and RANGE-toggle benches, schematic). It was first
+       put down to the two range switches of each ring stage turning on at different
+       RANGE_S levels; a fast line for the ring switches showed that this is not the cause.
+       The clock overshoots to about 4.7 MHz when the high-range cascodes open, because
+       the units' gate charge pulls VG down by 30 mV (design failures, RANGE toggle from
+       low to high).
      - moderate
-     - None yet. The two switches must turn on together.
+     - None yet. Two attempts are recorded; the high-range units must keep their drain
+       voltage while off, or their gate charge must be cancelled.
      - toggle_pulse row, pending.
