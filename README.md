@@ -30,21 +30,21 @@ Every device is an sg13_hv MOS, npn13G2, rppd or cap_cmim of the IHP SG13G2 PDK.
 ## Results
 
 The figures below were printed by the whole sign-off of `signoff/kumosc.toml` in a fresh
-clone on 2026-12-25 (`.ci/run`, started 09:54 UTC). The mirror and restorer are simulated
-from their extracted layouts, the ring, the bias blocks and the top-level wiring from the
-schematic with the estimated wires of `cells/kumosc_wires.spice`. Rows that are not met are
-listed in `signoff/pending` with their best figure.
+clone with an empty HOME on 2026-12-25 (`.ci/run`, started 13:32 UTC, SIGNOFF OPEN). The
+mirror and restorer are simulated from their extracted layouts, the ring, the bias blocks and
+the top-level wiring from the schematic with the estimated wires of `cells/kumosc_wires.spice`.
+Rows that are not met are listed in `signoff/pending` with their best figure.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | Frequency, low range | 0.95 to 1.05 MHz | 1.005 MHz | tt | met |
 | Frequency, high range | 3.8 to 4.2 MHz | 3.994 MHz | tt | met |
-| Temperature spread | at most 7% (stretch 2% at tt) | 3.04%, and 0.23 to 0.48% at tt, in 10 of 12 runs | ff_hot, high range, 2.7 V | 2 runs lose their operating point |
-| Supply change | at most 5% | 0.19% in 16 of 18 runs | ff_hot, high range, 85 C | 2 runs lose their operating point |
-| Supply current, low range | at most 10 uA (stretch 6 uA) | 6.40 uA | tt | met, stretch not met |
-| Supply current, high range | at most 16 uA | 15.40 uA | tt | met |
-| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 42.8 us | ss_cold, 85 C | met |
-| Mismatch, sigma over mean | at most 3% | 1.64% over 28 of 30 samples | tt | 2 samples lose their operating point |
+| Temperature spread | at most 7% (stretch 2% at tt) | 3.19%, and 0.23 to 0.51% at tt | ff_hot, high range, 3.6 V | met, stretch met |
+| Supply change | at most 5% | 0.19% | ff_hot, high range, 85 C | met |
+| Supply current, low range | at most 10 uA (stretch 6 uA) | 6.39 uA | tt | met, stretch not met |
+| Supply current, high range | at most 16 uA | 15.37 uA | tt | met |
+| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 43.8 us | ss_cold, 85 C | met |
+| Mismatch, sigma over mean | at most 3% | 1.35% over 30 samples | tt | met |
 | Duty cycle, typical | 45 to 55% | 46.2 to 48.9% | tt, high range | met |
 | Duty cycle, every corner | 40 to 60% | 42.1 to 53.3% | ff_hot, high range | met |
 | Output swing | at least 95% of VDD | 100% | every corner | met |
@@ -61,17 +61,21 @@ listed in `signoff/pending` with their best figure.
 | Supply step at -40 C, shortest pulse | at least 40% | 46.3% | 3.6 to 2.7 V | met |
 | Supply step at -40 C, recovery | at most 20 us | 0 us | both steps | met |
 | RANGE toggle at -40 C, shortest pulse | at least 40% | 37.4% | low to high | not met |
-| RANGE toggle at -40 C, settling | at most 25 us | 10.5 us from high to low | | met where measured |
-| Bias start-up at -40 C over 30 samples | at most 50 us | 45.1 us over 29 samples | tt | 1 sample stops in ngspice |
+| RANGE toggle at -40 C, settling | at most 25 us | 15.2 us (10.5 us from high to low) | low to high | met |
+| Bias start-up at -40 C over 30 samples | at most 50 us | 45.0 us | tt, sample 21 | met |
 | LU.b, every drawn block | at most 20 um | 9.8 um | restorer | met |
 | Wide-metal spacing, every drawn block | 0 | 0 | | met |
 | Model against transistors | at most 2% | none | | no model yet |
 
 The drawn blocks' own configurations (`signoff/kumosc_mirror.toml`, `kumosc_ring.toml`,
 `kumosc_restorer.toml`) pass DRC and LVS, and their rows are given under Layout. The
-crossing runs outside CI are in `doc/crossings.rst`. Of the whole run's transients, 3 of the
-114 spread and supply transients, 2 of the 30 mismatch samples and 1 of the 30 bias start-up
-samples could not run, and none of the rest stopped.
+crossing runs outside CI are in `doc/crossings.rst`. Every transient and operating point of
+that run finished: 60 spread points, 54 supply points, 36 frequency runs with the 30
+mismatch samples, 6 start-up runs, 36 bias start-up runs with their 30 samples, and the
+supply-step and RANGE-toggle runs. The mismatch figure is not comparable sample by sample
+with earlier runs (1.64%): the kit's mismatch model draws an area factor for every cap_cmim,
+so the start-up chain's five new capacitors change the draws of the devices netlisted after
+them.
 
 ## Temperature compensation
 
@@ -179,29 +183,31 @@ in `signoff/pending`.
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` at each corner of the
 specification. The top-level benches find the operating point with the splitter's first node
-held low, start the ring with a 1 ns kick into one ring node, wait 3 us (low range) or 1.5 us
-(high range), which is two and six periods after which the period is within 100 ppm of its
-final value, and measure six periods. The start-up bench measures ten periods after the clock
-has settled. The supply-step and RANGE-toggle benches disturb a running clock at 4 us.
-`tools/measure.py` turns the saved CLK waveforms into frequency, duty cycle, swing, spread,
-settling and recovery times and the shortest pulse.
+held low and the restorer's latch held in the state that follows from it, start the ring with a 1 ns
+kick into one ring node, wait 2.5 us (low range) or 1 us (high range), after which a period
+is within 0.06% of its settled value at tt, ss_cold and ff_hot, and measure one whole period.
+The start-up bench measures ten periods after the clock has settled. The supply-step and
+RANGE-toggle benches disturb a running clock at 4 us. `tools/measure.py` turns the saved CLK
+waveforms into frequency, duty cycle, swing, spread, settling and recovery times and the
+shortest pulse. The whole-circuit configuration runs ngspice at `reltol=1e-4` and
+`trtol=0.7` (Design failures, Looser tolerances for CPU time).
 
-The time of each bench in the same run, summed over its runs (each run on one core; the
-eight cores also ran a crossing run on two more, so these wall times are a little above the
-CPU time):
+The time of each bench in the same run, summed over its runs (each run on one core, eight
+at a time on eight cores, so these wall times are a little above the CPU time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 40 min | 1.4 min |
-| current | 2 | 3 min | 1.4 min |
-| spread | 12 | 75 min | 7.1 min |
-| supply | 18 | 64 min | 4.8 min |
-| startup | 6 | 30 min | 6.3 min |
-| supply_step | 2 | 8 min | 3.9 min |
-| range_toggle | 2 | 13 min | 7.6 min |
-| stability, bias_startup (with 30 samples), rules | 40 | 3 min | under 1 min |
+| frequency (with 30 mismatch samples) | 36 | 17 min | 0.6 min |
+| current | 2 | 1 min | 0.5 min |
+| spread | 12 | 29 min | 2.8 min |
+| supply | 18 | 25 min | 1.7 min |
+| startup | 6 | 20 min | 4.3 min |
+| supply_step | 2 | 5 min | 2.5 min |
+| range_toggle | 2 | 10 min | 6.0 min |
+| stability, bias_startup (with 30 samples), rules | 42 | 3 min | under 0.1 min |
 
-That is about 235 minutes in all, against an aim of 120 CPU-minutes, and 34 minutes of wall
-time on eight cores. On two cores it would take about two hours, so the budget is not met
-yet and stands in the pending list. The drawn blocks' own configurations add about a minute.
-`.ci/run` prints the wall time of each configuration and the CPU time used so far.
+The whole `.ci/run` of that clone, with the unit tests, the netlists, the layouts and all
+four configurations, took 113.6 CPU-minutes of user time and 0.7 of system time, within the
+budget of 120 CPU-minutes, and 19 minutes of wall time on eight cores; the whole-circuit
+sign-off took 1061 s of it. `.ci/run` prints the wall time of each configuration and the CPU
+time used so far.
