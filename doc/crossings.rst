@@ -47,5 +47,11 @@ The CTAT loop's phase margin was at least 93.9 deg, the largest npn13G2 VCE 0.73
 swing 100% everywhere.
 
 One row was missed. With fast transistors against slow passives at 85 C the bias currents
-took 51.3 us to settle within 1% after the 10 us ramp (limit 50 us). Its cause has not been
-analysed, and the case is listed in the pending list until it is mended.
+took 51.3 us to settle within 1% after the 10 us ramp (limit 50 us). The bias start-up bench
+run again on that crossing (schematic, with the start-up chain's capacitors) gave 51.3 us and
+showed where the time goes: the start-up lets go at about 11 us, the constant current dips to
+0.55 of its final value by 18 us and is back by 30 us, but the CTAT current, whose OTA and
+extractor are biased from the constant loop, falls to 0.11 of its final value at 25 us and
+only settles within 1% at 51 us. With the CTAT OTA's bias (MO2) at 1.5 um instead of 1 um the
+crossing settled in 47.5 us, but the CTAT loop's gain margin fell to 6.8 dB at ss_cold
+(limit 10 dB), so that was not kept, and the case stays in the pending list.
