@@ -51,6 +51,7 @@ MCIH sg13_hv_pmos ILIM CGR DIH VDD w=12u l=1u ng=3
 # range switches on cascode gates
 MSN sg13_hv_nmos CGR RANGE_S VCAS VSS w=0.5u l=10u ; long, so the crossover current during the ramp stays small
 MSP sg13_hv_pmos CGR RANGE_S VDD VDD w=0.5u l=10u ; parks the range cascodes off
+CCG cap_cmim CGR VDD w=26u l=26u ; 1.0 pF opens the range cascodes over several us, so the unit gate charge moves VG slowly
 # slow range driver
 MRP sg13_hv_pmos RANGE_B RANGE VDD VDD w=1u l=0.5u
 MRN sg13_hv_nmos RANGE_B RANGE VSS VSS w=1u l=0.5u

@@ -263,6 +263,15 @@ place(stack_m5, CAP_X + 37.2, TIE_Y + 0.5)
 rect("m5", CAP_X + 26.0, 57.0, CAP_X + 28.0, TIE_Y + 0.9)
 place(stack_m5, CAP_X + 27.0, TIE_Y + 0.5)
 
+# cascode-gate capacitor over the unit row: top plate to CGR, bottom plate to the n-well tie on VDD
+CGR_CAP_X = 52.0
+place(pcell("cmim", w="26u", l="26u"), CGR_CAP_X, 0.0)
+rect("m5", CGR_CAP_X + 4.0, 24.0, CGR_CAP_X + 6.0, 36.6)
+place(stack_m5, CGR_CAP_X + 5.0, 36.1)
+place(stack_top, CGR_CAP_X + 14.5, track_y["CGR"])
+track_x["CGR"].append(CGR_CAP_X + 14.5)
+rect("tm1", CGR_CAP_X + 13.4, 24.0, CGR_CAP_X + 15.6, track_y["CGR"] + 1.0)
+
 # upper channel
 for net in TRACKS:
     xs = track_x[net]

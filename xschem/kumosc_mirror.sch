@@ -240,56 +240,60 @@ C {lab_pin.sym} 2180 130 0 1 {name=l162 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 2220 100 0 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 130 0 0 {name=l164 sig_type=std_logic lab=VDD}
 T {parks the range cascodes off} 2260 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 290 0 0 {name=MRP model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
-C {lab_pin.sym} 2220 320 0 0 {name=l165 sig_type=std_logic lab=RANGE_B}
-C {lab_pin.sym} 2180 290 0 1 {name=l166 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 2220 260 0 0 {name=l167 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 290 0 0 {name=l168 sig_type=std_logic lab=VDD}
-T {slow range driver} 2160 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 450 0 0 {name=MRN model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
-C {lab_pin.sym} 2220 420 0 0 {name=l169 sig_type=std_logic lab=RANGE_B}
-C {lab_pin.sym} 2180 450 0 1 {name=l170 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 2220 480 0 0 {name=l171 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 450 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 610 0 0 {name=MDP1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
-C {lab_pin.sym} 2220 640 0 0 {name=l173 sig_type=std_logic lab=DDP}
-C {lab_pin.sym} 2180 610 0 1 {name=l174 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2220 580 0 0 {name=l175 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 610 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {one unit charges RANGE_S} 2260 590 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 770 0 0 {name=MDP2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
-C {lab_pin.sym} 2220 800 0 0 {name=l177 sig_type=std_logic lab=RANGE_S}
-C {lab_pin.sym} 2180 770 0 1 {name=l178 sig_type=std_logic lab=RANGE_B}
-C {lab_pin.sym} 2220 740 0 0 {name=l179 sig_type=std_logic lab=DDP}
-C {lab_pin.sym} 2220 770 0 0 {name=l180 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 930 0 0 {name=MDN2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
-C {lab_pin.sym} 2220 900 0 0 {name=l181 sig_type=std_logic lab=RANGE_S}
-C {lab_pin.sym} 2180 930 0 1 {name=l182 sig_type=std_logic lab=RANGE_B}
-C {lab_pin.sym} 2220 960 0 0 {name=l183 sig_type=std_logic lab=DDN}
-C {lab_pin.sym} 2220 930 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1090 0 0 {name=MDN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2u l=20u}
-C {lab_pin.sym} 2220 1060 0 0 {name=l185 sig_type=std_logic lab=DDN}
-C {lab_pin.sym} 2180 1090 0 1 {name=l186 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2220 1120 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 1090 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {one unit discharges RANGE_S} 2260 1070 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1250 0 0 {name=MDB model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
-C {lab_pin.sym} 2220 1280 0 0 {name=l189 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2180 1250 0 1 {name=l190 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2220 1220 0 0 {name=l191 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 1250 0 0 {name=l192 sig_type=std_logic lab=VDD}
-T {unit into the NMOS diode} 2260 1230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2620 130 0 0 {name=MDD model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2u l=20u}
-C {lab_pin.sym} 2640 100 0 0 {name=l193 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2600 130 0 1 {name=l194 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2640 160 0 0 {name=l195 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2640 130 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2620 290 0 0 {name=CRS model=cap_cmim spiceprefix=X m=1 w=15u l=15u}
-C {lab_pin.sym} 2620 260 0 0 {name=l197 sig_type=std_logic lab=RANGE_S}
-C {lab_pin.sym} 2620 320 0 0 {name=l198 sig_type=std_logic lab=VSS}
-T {0.34 pF sets a ramp near 10 us with one unit} 2680 270 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2620 450 0 0 {name=CDEC model=cap_cmim spiceprefix=X m=1 w=36u l=36u}
-C {lab_pin.sym} 2620 420 0 0 {name=l199 sig_type=std_logic lab=VRING}
+C {sg13g2_pr/cap_cmim.sym} 2200 290 0 0 {name=CCG model=cap_cmim spiceprefix=X m=1 w=26u l=26u}
+C {lab_pin.sym} 2200 260 0 0 {name=l165 sig_type=std_logic lab=CGR}
+C {lab_pin.sym} 2200 320 0 0 {name=l166 sig_type=std_logic lab=VDD}
+T {1.0 pF opens the range cascodes over several us, so the unit gate charge moves VG slowly} 2260 270 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 450 0 0 {name=MRP model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
+C {lab_pin.sym} 2220 480 0 0 {name=l167 sig_type=std_logic lab=RANGE_B}
+C {lab_pin.sym} 2180 450 0 1 {name=l168 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2220 420 0 0 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 450 0 0 {name=l170 sig_type=std_logic lab=VDD}
+T {slow range driver} 2160 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 610 0 0 {name=MRN model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
+C {lab_pin.sym} 2220 580 0 0 {name=l171 sig_type=std_logic lab=RANGE_B}
+C {lab_pin.sym} 2180 610 0 1 {name=l172 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2220 640 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 610 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 770 0 0 {name=MDP1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 2220 800 0 0 {name=l175 sig_type=std_logic lab=DDP}
+C {lab_pin.sym} 2180 770 0 1 {name=l176 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2220 740 0 0 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 770 0 0 {name=l178 sig_type=std_logic lab=VDD}
+T {one unit charges RANGE_S} 2260 750 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 930 0 0 {name=MDP2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
+C {lab_pin.sym} 2220 960 0 0 {name=l179 sig_type=std_logic lab=RANGE_S}
+C {lab_pin.sym} 2180 930 0 1 {name=l180 sig_type=std_logic lab=RANGE_B}
+C {lab_pin.sym} 2220 900 0 0 {name=l181 sig_type=std_logic lab=DDP}
+C {lab_pin.sym} 2220 930 0 0 {name=l182 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1090 0 0 {name=MDN2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
+C {lab_pin.sym} 2220 1060 0 0 {name=l183 sig_type=std_logic lab=RANGE_S}
+C {lab_pin.sym} 2180 1090 0 1 {name=l184 sig_type=std_logic lab=RANGE_B}
+C {lab_pin.sym} 2220 1120 0 0 {name=l185 sig_type=std_logic lab=DDN}
+C {lab_pin.sym} 2220 1090 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1250 0 0 {name=MDN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2u l=20u}
+C {lab_pin.sym} 2220 1220 0 0 {name=l187 sig_type=std_logic lab=DDN}
+C {lab_pin.sym} 2180 1250 0 1 {name=l188 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2220 1280 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 1250 0 0 {name=l190 sig_type=std_logic lab=VSS}
+T {one unit discharges RANGE_S} 2260 1230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2620 130 0 0 {name=MDB model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 2640 160 0 0 {name=l191 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2600 130 0 1 {name=l192 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2640 100 0 0 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2640 130 0 0 {name=l194 sig_type=std_logic lab=VDD}
+T {unit into the NMOS diode} 2680 110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2620 290 0 0 {name=MDD model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2u l=20u}
+C {lab_pin.sym} 2640 260 0 0 {name=l195 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2600 290 0 1 {name=l196 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 2640 320 0 0 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2640 290 0 0 {name=l198 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2620 450 0 0 {name=CRS model=cap_cmim spiceprefix=X m=1 w=15u l=15u}
+C {lab_pin.sym} 2620 420 0 0 {name=l199 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 2620 480 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {ring supply decoupling} 2580 390 0 0 0.25 0.25 {}
-T {about 2 pF against ring current spikes} 2680 430 0 0 0.18 0.18 {}
+T {0.34 pF sets a ramp near 10 us with one unit} 2680 430 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2620 610 0 0 {name=CDEC model=cap_cmim spiceprefix=X m=1 w=36u l=36u}
+C {lab_pin.sym} 2620 580 0 0 {name=l201 sig_type=std_logic lab=VRING}
+C {lab_pin.sym} 2620 640 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {ring supply decoupling} 2580 550 0 0 0.25 0.25 {}
+T {about 2 pF against ring current spikes} 2680 590 0 0 0.18 0.18 {}
