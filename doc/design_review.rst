@@ -193,6 +193,7 @@ of its benches.
        the units' gate charge pulls VG down by 30 mV (design failures, RANGE toggle from
        low to high).
      - moderate
-     - None yet. Two attempts are recorded; the high-range units must keep their drain
-       voltage while off, or their gate charge must be cancelled.
-     - toggle_pulse row, pending.
+     - 1.0 pF from the range cascodes' gate (CGR) to VDD, so that they open over several
+       microseconds and the loops follow the charge (third of three recorded attempts).
+     - toggle_pulse and toggle_settle rows, from the RANGE toggle bench at -40 C in both
+       directions, with the extracted mirror.

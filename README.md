@@ -30,7 +30,7 @@ Every device is an sg13_hv MOS, npn13G2, rppd or cap_cmim of the IHP SG13G2 PDK.
 ## Results
 
 The figures below were printed by the whole sign-off of `signoff/kumosc.toml` in a fresh
-clone with an empty HOME on 2026-12-25 (`.ci/run`, started 13:32 UTC, SIGNOFF OPEN). The
+clone with an empty HOME on 2026-12-25 (`.ci/run`, started 14:14 UTC, SIGNOFF OPEN). The
 mirror and restorer are simulated from their extracted layouts, the ring, the bias blocks and
 the top-level wiring from the schematic with the estimated wires of `cells/kumosc_wires.spice`.
 Rows that are not met are listed in `signoff/pending` with their best figure.
@@ -44,7 +44,7 @@ Rows that are not met are listed in `signoff/pending` with their best figure.
 | Supply current, low range | at most 10 uA (stretch 6 uA) | 6.39 uA | tt | met, stretch not met |
 | Supply current, high range | at most 16 uA | 15.37 uA | tt | met |
 | Start-up, 0 to 2.7 V in 10 us | at most 150 us | 43.8 us | ss_cold, 85 C | met |
-| Mismatch, sigma over mean | at most 3% | 1.35% over 30 samples | tt | met |
+| Mismatch, sigma over mean | at most 3% | 1.33% over 30 samples | tt | met |
 | Duty cycle, typical | 45 to 55% | 46.2 to 48.9% | tt, high range | met |
 | Duty cycle, every corner | 40 to 60% | 42.1 to 53.3% | ff_hot, high range | met |
 | Output swing | at least 95% of VDD | 100% | every corner | met |
@@ -60,8 +60,8 @@ Rows that are not met are listed in `signoff/pending` with their best figure.
 | Restorer latch overlap | 0 ns | 0 ns | every corner | met |
 | Supply step at -40 C, shortest pulse | at least 40% | 46.3% | 3.6 to 2.7 V | met |
 | Supply step at -40 C, recovery | at most 20 us | 0 us | both steps | met |
-| RANGE toggle at -40 C, shortest pulse | at least 40% | 37.4% | low to high | not met |
-| RANGE toggle at -40 C, settling | at most 25 us | 15.2 us (10.5 us from high to low) | low to high | met |
+| RANGE toggle at -40 C, shortest pulse | at least 40% | 43.9% (45.3% from low to high) | high to low | met |
+| RANGE toggle at -40 C, settling | at most 25 us | 21.3 us (10.8 us from high to low) | low to high | met |
 | Bias start-up at -40 C over 30 samples | at most 50 us | 45.0 us | tt, sample 21 | met |
 | LU.b, every drawn block | at most 20 um | 9.8 um | restorer | met |
 | Wide-metal spacing, every drawn block | 0 | 0 | | met |
@@ -74,8 +74,8 @@ that run finished: 60 spread points, 54 supply points, 36 frequency runs with th
 mismatch samples, 6 start-up runs, 36 bias start-up runs with their 30 samples, and the
 supply-step and RANGE-toggle runs. The mismatch figure is not comparable sample by sample
 with earlier runs (1.64%): the kit's mismatch model draws an area factor for every cap_cmim,
-so the start-up chain's five new capacitors change the draws of the devices netlisted after
-them.
+so the capacitors added since (five in the start-up chain, one on the mirror's range cascode
+gate) change the draws of the devices netlisted after them.
 
 ## Temperature compensation
 
@@ -114,7 +114,7 @@ spread rose to 16 to 20% (Design failures, Temperature spread), so the steps are
 | kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | not drawn |
 | kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | not drawn |
 | kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, five-unit CTAT master | not drawn |
-| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 131.7 by 64.0 um |
+| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 131.7 by 64.0 um |
 | kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 92.6 by 50.1 um |
 | kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 45 by 40 um |
 | kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) | |
@@ -197,17 +197,19 @@ at a time on eight cores, so these wall times are a little above the CPU time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 17 min | 0.6 min |
+| frequency (with 30 mismatch samples) | 36 | 17 min | 0.7 min |
 | current | 2 | 1 min | 0.5 min |
-| spread | 12 | 29 min | 2.8 min |
-| supply | 18 | 25 min | 1.7 min |
-| startup | 6 | 20 min | 4.3 min |
-| supply_step | 2 | 5 min | 2.5 min |
-| range_toggle | 2 | 10 min | 6.0 min |
+| spread | 12 | 32 min | 3.0 min |
+| supply | 18 | 26 min | 1.8 min |
+| startup | 6 | 21 min | 4.3 min |
+| supply_step | 2 | 5 min | 2.6 min |
+| range_toggle | 2 | 10 min | 5.3 min |
 | stability, bias_startup (with 30 samples), rules | 42 | 3 min | under 0.1 min |
 
 The whole `.ci/run` of that clone, with the unit tests, the netlists, the layouts and all
-four configurations, took 113.6 CPU-minutes of user time and 0.7 of system time, within the
-budget of 120 CPU-minutes, and 19 minutes of wall time on eight cores; the whole-circuit
-sign-off took 1061 s of it. `.ci/run` prints the wall time of each configuration and the CPU
+four configurations, took 117.3 CPU-minutes of user time and 0.8 of system time, within the
+budget of 120 CPU-minutes by less than two minutes, and 19 minutes of wall time on eight
+cores; the whole-circuit sign-off took 1052 s of it. The run before it, without the mirror's
+cascode-gate capacitor, took 113.6 CPU-minutes. The margin is small, and a slower machine may
+pass the budget. `.ci/run` prints the wall time of each configuration and the CPU
 time used so far.
