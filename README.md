@@ -133,7 +133,7 @@ drawn block has a sign-off configuration of kind analog of its own
 (`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
 with the kit's DRC, an LVS match and one row from a short bench of that block alone.
 
-| Block | Matching | Row of its own (extracted, worst corner) |
+| Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 14:42 UTC) |
 |---|---|---|
 | mirror | 35 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9985 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.461 V at ff_hot (0.4 to 0.8 V) |
@@ -210,6 +210,8 @@ The whole `.ci/run` of that clone, with the unit tests, the netlists, the layout
 four configurations, took 117.3 CPU-minutes of user time and 0.8 of system time, within the
 budget of 120 CPU-minutes by less than two minutes, and 19 minutes of wall time on eight
 cores; the whole-circuit sign-off took 1052 s of it. The run before it, without the mirror's
-cascode-gate capacitor, took 113.6 CPU-minutes. The margin is small, and a slower machine may
-pass the budget. `.ci/run` prints the wall time of each configuration and the CPU
+cascode-gate capacitor, took 113.6 CPU-minutes, and a third fresh-clone run of the same
+circuit (14:42 UTC, only documents changed) took 115.1 CPU-minutes of user time, 0.8 of system
+time and 18.5 minutes of wall time. The margin is small, and a slower machine may pass the
+budget; on two cores the whole run would take about an hour of wall time. `.ci/run` prints the wall time of each configuration and the CPU
 time used so far.
