@@ -42,7 +42,7 @@ typical: netlists
 	signoff sim signoff/kumosc.toml current --corner tt
 
 # each block's shortest bench at the crossings the sign-off corners leave out (not in CI)
-crossings: netlists
+crossings: netlists gds
 	signoff run signoff/crossings/kumosc_crossings.toml | tee build/crossings.log
 
 clean:

@@ -5,14 +5,14 @@
 Vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 xbias vdd 0 vg vgc ib_cas kumosc_bias
 
-* mirror load: every unit gate on each master in the high range (27 on VG, 8 on VGC),
+* mirror load: every unit gate on each master in the high range (27 on VG, 16 on VGC),
 * drains held 1.2 V below the supply
 Bheld held 0 v = max(v(vdd) - 1.2, 0)
 Vsenseg held drain_g 0
 Vsensec held drain_c 0
 Vcas ib_cas 0 1.0
 xloadg drain_g vg vdd vdd sg13_hv_pmos w=54u l=25u ng=27
-xloadc drain_c vgc vdd vdd sg13_hv_pmos w=16u l=25u ng=8
+xloadc drain_c vgc vdd vdd sg13_hv_pmos w=32u l=25u ng=16
 
 .options method=gear reltol=1e-4
 

@@ -12,17 +12,17 @@ tran 2n $&tstop
 
 * CTAT share at the operating point, the first sample of the run
 * The mirror is drawn and its extracted devices have no schematic names, so the share comes
-* from one master unit of each kind and the mirror's unit counts: 5 constant and 2 CTAT
-* output units, the constant master in 8 units and the CTAT master in 5, in both ranges.
+* from one master unit of each kind and the mirror's unit counts: 5 constant and 4 CTAT
+* output units per group, the constant master in 8 units and the CTAT master in 10.
 let constant = 5 * @n.xdut.xbias.xiconst.xmm1.nsg13_hv_pmos[ids][0]
-let ctat = 2 * @n.xdut.xbias.xctat.xmc1.nsg13_hv_pmos[ids][0]
+let ctat = 4 * @n.xdut.xbias.xctat.xmc1.nsg13_hv_pmos[ids][0]
 let share = ctat/(constant + ctat)
 echo "ctat_share = $&share"
 
 * supply current
 let half = vsupply/2
-meas tran tfirst when v(clk)=half rise=1 from=$&tsettle
-meas tran tlast when v(clk)=half rise=2 from=$&tsettle
+meas tran tfirst when v(clk)=half cross=1 from=$&tsettle
+meas tran tlast when v(clk)=half cross=3 from=$&tsettle
 meas tran isupply avg i(vsupply) from=$&tfirst to=$&tlast
 let idd = -isupply*1e6
 echo "idd_ua = $&idd"

@@ -13,12 +13,17 @@ xmm7 vg vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 xmm8 vg vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 Iconst vg 0 1.04u
 
-* CTAT master as in ctat: five diodes
+* CTAT master as in ctat: ten diodes
 xmc1 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 xmc2 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 xmc3 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 xmc4 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 xmc5 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
+xmc6 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
+xmc7 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
+xmc8 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
+xmc9 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
+xmc10 vgc vgc vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 Ictat vgc 0 0.46u
 
 * cascode bias sink, as MO4 in iconst

@@ -15,18 +15,16 @@
 .nodeset v(xdut.xbias.xota1.x)=0.7 v(xdut.xbias.xota1.z)=0.7
 .nodeset v(xdut.xbias.xota2.x)=0.7 v(xdut.xbias.xota2.z)=0.7
 
-* Settling after the kick (runs of 6 us, extracted mirror and restorer): in the low range the
-* period ending 2.45 us after the start is within 40 ppm of the final one at tt, 2.7 V, 27 C,
-* and the one ending at 2.53 us within 73 ppm at ss, 2.7 V, -40 C (0.86 MHz). In the high range
-* the period is within 600 ppm after 0.75 us at tt, ss_cold and ff_hot, then drifts in by at
-* most 600 ppm (ss_cold) with a time constant of about 1.5 us. So a figure read after tsettle
-* is within 0.06% of the settled one. tsettle leaves room for a 0.74 MHz and 2.8 MHz clock, and
-* the window holds one whole period wherever the first edge falls (two periods of the slowest
-* clock). One period and not six keeps the sign-off near its CPU budget: in these runs the
-* period repeats within 10 ppm from one period to the next, and each period holds one set and
-* one reset of the restorer's latch, so every figure of the steady benches is there.
+* Settling after the kick (runs of 8 us in the low range and 2 us in the high range, extracted
+* mirror, ring and restorer, at tt, ss_cold and ff_hot): every period that starts after
+* tsettle is within 0.03% of the last period of the run. The window holds one whole period
+* between like edges of either kind wherever the first edge falls, one and a half periods of
+* a 0.8 MHz clock in the low range and of a 2.8 MHz clock in the high range. One period and
+* not six keeps the sign-off near its CPU budget: the period repeats within 10 ppm from one
+* period to the next, and each period holds one set and one reset of the restorer's latch, so
+* every figure of the steady benches is there.
 * a 1 ns charge pulse into one ring node breaks the DC balance point
 Ikick 0 xdut.xring.n1 PULSE(0 2u 10n 1n 1n 1n 1)
 
-.csparam tsettle={2.5u - range*1.5u}
-.csparam twindow={2.8u - range*2.05u}
+.csparam tsettle={1.5u - range*0.5u}
+.csparam twindow={1.9u - range*1.35u}

@@ -1,7 +1,7 @@
 .ports VDD VSS VG VGC IB_CAS RANGE RANGE_S VRING ILIM
 .note Unit device is sg13_hv_pmos 2u/25u, the same as the VG and VGC masters, so every output copies one master unit.
-.note Low range: 5 constant and 2 CTAT units. RANGE adds three more groups of each, so the high range carries four times both.
-.note The CTAT master has five units, so a CTAT unit carries a fifth of the CTAT current.
+.note Low range: 5 constant and 4 CTAT units. RANGE adds three more groups of each, so the high range carries four times both.
+.note The CTAT master has ten units, so a CTAT unit carries a tenth of the CTAT current.
 # cascode bias stack
 MB1 sg13_hv_pmos VB1 VB1 VDD VDD w=2u l=25u ; unit copy, sets unit VSD equal to the masters
 MB2 sg13_hv_pmos VCAS VCAS VB1 VDD w=4u l=1u ; one cascode unit at the IB_CAS current
@@ -12,8 +12,10 @@ MKL2 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
 MKL3 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
 MKL4 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
 MKL5 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
-MTL1 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u ; 2 of 7 units, a fifth of the ring current with the five-unit CTAT master
+MTL1 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u ; 4 units of a tenth of the CTAT current each; one master unit more or less moves the share by about 2%
 MTL2 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u
+MTL3 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u
+MTL4 sg13_hv_pmos DL VGC VDD VDD w=2u l=25u
 
 # high range units
 MKH1 sg13_hv_pmos DH VG VDD VDD w=2u l=25u ; three more groups of five
@@ -31,12 +33,18 @@ MKH12 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
 MKH13 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
 MKH14 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
 MKH15 sg13_hv_pmos DH VG VDD VDD w=2u l=25u
-MTH1 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u ; three more groups of two
+MTH1 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u ; three more groups of four
 MTH2 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
 MTH3 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
 MTH4 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
 MTH5 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
 MTH6 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH7 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH8 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH9 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH10 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH11 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
+MTH12 sg13_hv_pmos DH VGC VDD VDD w=2u l=25u
 
 # restorer limit units
 MIL1 sg13_hv_pmos DIL VG VDD VDD w=2u l=25u ; ILIM is one constant unit per group
@@ -44,10 +52,10 @@ MIH1 sg13_hv_pmos DIH VG VDD VDD w=2u l=25u
 MIH2 sg13_hv_pmos DIH VG VDD VDD w=2u l=25u
 MIH3 sg13_hv_pmos DIH VG VDD VDD w=2u l=25u
 # output cascodes
-MCL sg13_hv_pmos VRING VCAS DL VDD w=28u l=1u ng=7 ; one cascode unit per output unit
-MCH sg13_hv_pmos VRING CGR DH VDD w=84u l=1u ng=21 ; gate switched by RANGE_S
+MCL sg13_hv_pmos VRING VCAS DL VDD w=36u l=1u ng=3 ; 4 um of cascode per output unit, in 12 um fingers so the extracted netlist stays small
+MCH sg13_hv_pmos VRING CGR DH VDD w=108u l=1u ng=9 ; gate switched by RANGE_S
 MCIL sg13_hv_pmos ILIM VCAS DIL VDD w=4u l=1u
-MCIH sg13_hv_pmos ILIM CGR DIH VDD w=12u l=1u ng=3
+MCIH sg13_hv_pmos ILIM CGR DIH VDD w=12u l=1u
 # range switches on cascode gates
 MSN sg13_hv_nmos CGR RANGE_S VCAS VSS w=0.5u l=10u ; long, so the crossover current during the ramp stays small
 MSP sg13_hv_pmos CGR RANGE_S VDD VDD w=0.5u l=10u ; parks the range cascodes off

@@ -2,13 +2,13 @@
 
 # limit bias
 MD sg13_hv_nmos ILIM ILIM VSS VSS w=2u l=4u
-MC sg13_hv_nmos pb ILIM VSS VSS w=1u l=4u ; half of ILIM, the load doubles it back
+MC sg13_hv_nmos pb ILIM VSS VSS w=1u l=4u ; half of ILIM
 MPD sg13_hv_pmos pb pb VDD VDD w=1u l=4u
 CD cap_cmim ILIM VSS w=10u l=10u ; soaks up cascode kick from A and B
 
 # limited load
-MLA sg13_hv_pmos ya pb VDD VDD w=2u l=4u
-MLB sg13_hv_pmos yb pb VDD VDD w=2u l=4u
+MLA sg13_hv_pmos ya pb VDD VDD w=1u l=4u ; half of ILIM, so the weak tap drive at 85 C and 3.6 V still pulls A and B down
+MLB sg13_hv_pmos yb pb VDD VDD w=1u l=4u
 MXA sg13_hv_pmos A B ya VDD w=1u l=0.45u
 MXB sg13_hv_pmos B A yb VDD w=1u l=0.45u
 

@@ -15,9 +15,3 @@ CWTAP TAP VSS 6f
 CWTAPB TAPB VSS 6f
 CWCLK CLK VSS 4f
 
-* ring nodes
-CWN1 xring.n1 VSS 2.5f
-CWN2 xring.n2 VSS 2.5f
-CWN3 xring.n3 VSS 2.5f
-CWN4 xring.n4 VSS 2.5f
-CWN5 xring.n5 VSS 2.5f

@@ -175,15 +175,23 @@ of its benches.
        in both ranges.
      - serious
      - Share set again from the slopes of the ring on each current alone (README, Temperature
-       compensation): 2 of 7 output units and a five-unit CTAT master, 0.218 of the current.
-     - spread rows at every corner, both ranges and both supply ends.
+       compensation): 0.218 of the current. A ten-unit CTAT master with four CTAT output
+       units per group sets the share in steps of about 1.9%, and ten units gave the
+       smallest worst-corner spread of nine, ten and eleven (design failures, Temperature
+       spread).
+     - spread rows at every corner, both ranges and both supply ends, with the extracted
+       mirror, ring and restorer.
    * - 4
      - TAPB's edge is about 2.5 times slower than TAP's (54 against 21 ns at tt), so the duty
        cycle rests on where the NMOS pair trips.
      - moderate
      - None kept. Three splitters with alike edges skewed the duty cycle further (design
-       failures, Phase splitter edges).
-     - duty_typ and duty rows at every corner, on the extracted ring and restorer.
+       failures, Phase splitter edges). With the extracted ring the short TAPB pulse stopped
+       the restorer at 85 C in the high range, and halving the restorer's limited load cured
+       it (design failures, Restorer in the high range at 85 C). The item stays in the
+       pending list.
+     - duty_typ and duty rows at every corner, and the spread, supply and frequency runs at
+       85 C in the high range, on the extracted mirror, ring and restorer.
    * - 5
      - Through a RANGE toggle from low to high at -40 C the shortest CLK pulse is 35% of the
        high-range period (supply-step and RANGE-toggle benches, schematic). It was first

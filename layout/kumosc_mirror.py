@@ -67,7 +67,7 @@ def label(name, kind, x, y):
 
 # upper channel tracks, drawn at the end from the pins collected on them
 TRACKS = ["VRING", "ILIM", "VCAS", "CGR", "RANGE_S", "RANGE_B", "DDP", "NBIAS", "DDN", "RANGE", "IB_CAS"]
-track_y = {net: 44.6 + 0.8 * index for index, net in enumerate(TRACKS)}
+track_y = {net: 52.6 + 0.8 * index for index, net in enumerate(TRACKS)}
 track_x = {net: [] for net in TRACKS}
 
 
@@ -91,8 +91,8 @@ UNIT_PITCH = 3.2
 GATE = {"VG": 14.0, "VGC": 16.0}
 LOWER = {"DL": 26.6, "DH": 27.4, "VB1": 28.2, "DIL": 29.0, "DIH": 29.8, "DDP": 30.6, "NBIAS": 31.4}
 # L and H range, K constant, T CTAT, O bias, limit and driver units
-PATTERN = ("O O O HK HT LK HK HK HK LT HT HK HK LK HK HT LK O "
-           "HK HT HK HK LK HK HT LT HK HK HK LK HT HK O O O").split()
+PATTERN = ("O O O HK LK HT HK HT HK LT HT HK HT LK HK HT HK LT HK HT LT O "
+           "HK HT HK LK HK HT HK LK HT HK HT HK LK HT HK HT LT HK O O O").split()
 GROUPS = {"LK": ("DL", "VG"), "LT": ("DL", "VGC"), "HK": ("DH", "VG"), "HT": ("DH", "VGC")}
 OTHERS = iter([("MDB", "NBIAS"), ("MB1", "VB1"), ("MIH1", "DIH"), ("MIL1", "DIL"),
                ("MIH2", "DIH"), ("MIH3", "DIH"), ("MDP1", "DDP")])
@@ -158,33 +158,35 @@ CASCODE_Y = 38.4
 FINGER = 1.38
 
 
-def cascode(x, ng, source_track, drain_net, gate_net, drop_x):
-    width = ng * 4
-    place(pcell("pmosHV", w=f"{width}u", l="1u", ng=ng), x, CASCODE_Y)
+def cascode(x, ng, finger_width, source_track, drain_net, gate_net, drop_x):
+    place(pcell("pmosHV", w=f"{ng * finger_width}u", l="1u", ng=ng), x, CASCODE_Y)
+    top_y = CASCODE_Y + finger_width
     right = x + ng * FINGER + 0.3
     for k in range(ng + 1):
         strip = x + k * FINGER
         if k % 2 == 0:
             rect("m1", strip + 0.07, CASCODE_Y - 0.9, strip + 0.23, CASCODE_Y + 0.1)
         else:
-            rect("m1", strip + 0.07, CASCODE_Y + 3.9, strip + 0.23, CASCODE_Y + 5.3)
+            rect("m1", strip + 0.07, top_y - 0.1, strip + 0.23, top_y + 1.3)
     rect("m1", x, CASCODE_Y - 0.9, right, CASCODE_Y - 0.5)
     last_drain = ng if ng % 2 else ng - 1
-    rect("m1", x + FINGER + 0.07, CASCODE_Y + 4.9, x + last_drain * FINGER + 0.23, CASCODE_Y + 5.3)
-    rect("poly", x + 0.34, CASCODE_Y + 4.1, right + 0.42, CASCODE_Y + 4.42)
+    rect("m1", x + FINGER + 0.07, top_y + 0.9, x + last_drain * FINGER + 0.23, top_y + 1.3)
+    rect("poly", x + 0.34, top_y + 0.1, right + 0.42, top_y + 0.42)
     gate_x = right + 0.27
-    poly_contact(gate_x, CASCODE_Y + 4.26)
+    poly_contact(gate_x, top_y + 0.26)
     m3_drop(drop_x, CASCODE_Y - 0.7, LOWER[source_track])
-    to_track(gate_net, gate_x, CASCODE_Y + 4.26)
-    stub_to_track(drain_net, x + FINGER + 0.15, CASCODE_Y + 5.2)
+    to_track(gate_net, gate_x, top_y + 0.26)
+    stub_to_track(drain_net, x + FINGER + 0.15, top_y + 1.2)
 
 
-cascode(20.0, 7, "DL", "VRING", "VCAS", 22.0)
-cascode(34.0, 21, "DH", "VRING", "CGR", 45.0)
-cascode(70.0, 1, "DIL", "ILIM", "VCAS", 70.15)
-cascode(74.0, 3, "DIH", "ILIM", "CGR", 74.15)
-cascode(81.0, 1, "VB1", "VCAS", "VCAS", 81.15)
-rect("nwell", -3.2, -2.2, row_end + 1.2, CASCODE_Y + 5.1)
+# The output cascodes use 12 um fingers, because the extracted netlist carries every finger
+# as a device of its own and the whole-circuit runs slow down with the finger count.
+cascode(19.0, 3, 12, "DL", "VRING", "VCAS", 22.0)     # MCL
+cascode(37.0, 9, 12, "DH", "VRING", "CGR", 43.0)      # MCH
+cascode(81.5, 1, 4, "DIL", "ILIM", "VCAS", 81.65)     # MCIL
+cascode(85.5, 1, 12, "DIH", "ILIM", "CGR", 85.65)     # MCIH
+cascode(92.5, 1, 4, "VB1", "VCAS", "VCAS", 92.65)     # MB2
+rect("nwell", -3.2, -2.2, row_end + 1.2, CASCODE_Y + 13.1)
 
 # lower-channel nets that rise to the upper channel
 for offset, net in ((1.0, "DDP"), (2.6, "NBIAS")):
@@ -196,8 +198,8 @@ for offset, net in ((1.0, "DDP"), (2.6, "NBIAS")):
     track_x[net].append(x)
 
 # range driver and switches
-DRIVER_Y = 55.5
-TIE_Y = 59.0
+DRIVER_Y = 63.5
+TIE_Y = 67.0
 
 
 def flat(kind, x, w, l, source, gate, drain, short):
@@ -239,7 +241,8 @@ rect("nwell", -2.2, DRIVER_Y - 1.0, 20.7, TIE_Y + 1.7)
 m3_drop(-1.1, 36.1, TIE_Y + 0.5)
 via1(-1.1, TIE_Y + 0.5)
 rect("m2", -1.3, TIE_Y + 0.3, -0.9, TIE_Y + 0.7)
-CAP_X = 88.0
+CAP_X = 113.6
+CRS_Y = 50.0
 SUB_RIGHT = CAP_X + 38.5
 place(pcell("ptap1", w=f"{SUB_RIGHT - 21.5:.2f}u", l="1u"), 21.5, TIE_Y)
 rect("m1", 21.58, TIE_Y + 0.05, SUB_RIGHT - 0.08, TIE_Y + 0.95)
@@ -247,7 +250,7 @@ rect("m1", 21.58, TIE_Y + 0.05, SUB_RIGHT - 0.08, TIE_Y + 0.95)
 # decoupling and ramp capacitors, top plates to VRING and RANGE_S, bottom plates to VSS
 # The decoupling capacitor sits over the unit row, which has nothing above Metal3.
 place(pcell("cmim", w="36u", l="36u"), CAP_X, 0.0)
-place(pcell("cmim", w="15u", l="15u"), CAP_X + 20.0, 42.0)
+place(pcell("cmim", w="15u", l="15u"), CAP_X + 20.0, CRS_Y)
 stack_top = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                   vt1_columns=2, vt1_rows=2)
 stack_m5 = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
@@ -260,11 +263,11 @@ rect("tm1", CAP_X + 16.0, track_y["RANGE_S"] - 1.0, CAP_X + 21.0, track_y["RANGE
 rect("m5", CAP_X + 36.2, 30.0, CAP_X + 38.2, TIE_Y + 0.9)
 rect("m5", CAP_X + 35.0, 30.0, CAP_X + 38.2, 32.0)
 place(stack_m5, CAP_X + 37.2, TIE_Y + 0.5)
-rect("m5", CAP_X + 26.0, 57.0, CAP_X + 28.0, TIE_Y + 0.9)
+rect("m5", CAP_X + 26.0, CRS_Y + 15.0, CAP_X + 28.0, TIE_Y + 0.9)
 place(stack_m5, CAP_X + 27.0, TIE_Y + 0.5)
 
 # cascode-gate capacitor over the unit row: top plate to CGR, bottom plate to the n-well tie on VDD
-CGR_CAP_X = 52.0
+CGR_CAP_X = 63.5
 place(pcell("cmim", w="26u", l="26u"), CGR_CAP_X, 0.0)
 rect("m5", CGR_CAP_X + 4.0, 24.0, CGR_CAP_X + 6.0, 36.6)
 place(stack_m5, CGR_CAP_X + 5.0, 36.1)
@@ -286,4 +289,4 @@ label("VGC", "m2text", 1.0, GATE["VGC"])
 for net in ("IB_CAS", "RANGE", "RANGE_S", "VRING", "ILIM"):
     label(net, "m2text", min(track_x[net]), track_y[net])
 
-finish(layout, sys.argv, (1100, 540))
+finish(layout, sys.argv, (1300, 600))

@@ -69,7 +69,7 @@ PMOS_SIDE_A = [
      ("MXA", "A", "B", "ya", 1, 0.45, 1)],
     [("MASP", "as", "ab", "VDD", 0.3, 1, 1)],
     [("MKDAP", "kda", "as", "VDD", 0.6, 0.45, 1)],
-    [("MLA", "VDD", "pb", "ya", 2, 4, 1)],
+    [("MLA", "VDD", "pb", "ya", 1, 4, 1)],
 ]
 PMOS_SIDE_B = [
     [("MRP1", "resetn", "bb", "VDD", 1, 0.45, 1), ("MRP2", "VDD", "as", "resetn", 1, 0.45, 1),
@@ -79,7 +79,7 @@ PMOS_SIDE_B = [
      ("MXB", "B", "A", "yb", 1, 0.45, 1)],
     [("MBSP", "bs", "bb", "VDD", 0.3, 1, 1)],
     [("MKDBP", "kdb", "bs", "VDD", 0.6, 0.45, 1)],
-    [("MLB", "VDD", "pb", "yb", 2, 4, 1)],
+    [("MLB", "VDD", "pb", "yb", 1, 4, 1)],
 ]
 PMOS_CENTRE = [
     ([("MQP1", "q", "setn", "VDD", 1, 0.45, 1), ("MQP2", "VDD", "qb", "q", 1, 0.45, 1)], False),

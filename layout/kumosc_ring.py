@@ -62,21 +62,21 @@ def mos(kind, x, y, width, fingers=1):
 
 
 # rows (um): NMOS active from 0 to its width, PMOS active from P_BOT up
-N_TOP = 4.0
-P_BOT = 12.2
-P_TOP = P_BOT + 12.0
+N_TOP = 8.0
+P_BOT = 16.2
+P_TOP = P_BOT + 24.0
 VSS_RAIL = (-2.2, -1.2)
 VRING_RAIL = (P_TOP + 1.2, P_TOP + 2.2)
 P_DRAIN = P_BOT + 2.85
 P_SOURCE = P_BOT + 8.85
-CAP_ROW = VRING_RAIL[1]
 N_BAR = N_TOP + 0.33
 P_BAR = P_BOT - 0.33
-TRACKS = [5.1 + 1.5 * j for j in range(5)]
-PITCH = 16.0
+TRACKS = [9.1 + 1.5 * j for j in range(5)]
+PITCH = 10.0
 SPLIT_X = 5 * PITCH + 1.0
 X_IN = 5.0
-X_OUT = 8.59
+X_OUT = 6.10
+X_SWITCH_GATE = 7.415
 
 
 def gate_bar(gates, y):
@@ -93,19 +93,18 @@ def stage(k, x0):
 
     # NMOS row: range switch, range fingers, main fingers, PMOS-source switch
     sn_switch, sn_gate = mos("nmosHV", x0 + 0.0, 0.0, 4)
-    nr_stripes, nr_gates = mos("nmosHV", x0 + 1.73, 0.0, 24, 6)
-    nm_stripes, nm_gates = mos("nmosHV", x0 + 7.61, 0.0, 8, 2)
-    sp_switch, sp_gate = mos("nmosHV", x0 + 10.17, 0.0, 4)
+    nr_stripes, nr_gates = mos("nmosHV", x0 + 1.73, 0.0, 24, 3)
+    nm_stripes, nm_gates = mos("nmosHV", x0 + 5.12, 0.0, 8)
+    sp_switch, sp_gate = mos("nmosHV", x0 + 6.85, 0.0, 4)
 
     # PMOS row: main fingers, range fingers
-    pm_stripes, pm_gates = mos("pmosHV", x0 + 2.9, P_BOT, 24, 2)
-    pr_stripes, pr_gates = mos("pmosHV", x0 + 5.5, P_BOT, 72, 6)
+    pm_stripes, pm_gates = mos("pmosHV", x0 + 2.9, P_BOT, 24)
+    pr_stripes, pr_gates = mos("pmosHV", x0 + 4.63, P_BOT, 72, 3)
 
     # sources on the rails
-    for x in (sn_switch[0], nm_stripes[0], nm_stripes[2]):
+    for x in (sn_switch[0], nm_stripes[0]):
         vwire("Metal1", x, VSS_RAIL[1] - 0.1, 0.2, 0.16)
-    for x in (pm_stripes[0], pm_stripes[2]):
-        vwire("Metal1", x, P_TOP - 0.2, VRING_RAIL[0] + 0.1, 0.16)
+    vwire("Metal1", pm_stripes[0], P_TOP - 0.2, VRING_RAIL[0] + 0.1, 0.16)
 
     # gates: ring input on both rows, RANGE_S on the switches
     gate_bar(nr_gates + nm_gates, N_BAR)
@@ -113,7 +112,7 @@ def stage(k, x0):
     vwire("Metal1", x0 + X_IN, N_BAR - 0.08, P_BAR + 0.08, 0.3)
     via(x0 + X_IN, node_in, "Metal1", "Metal4")
     for x in sn_gate + sp_gate:
-        box("GatPoly", x - 0.225, N_TOP + 0.18, x + 0.225, N_TOP + 0.48)
+        box("GatPoly", x - 0.225, 4.0, x + 0.225, N_TOP + 0.48)
         via(x, N_BAR, "GatPoly", "Metal1")
         box("Metal1", x - 0.25, N_BAR - 0.13, x + 0.25, N_BAR + 0.13)
         via(x, N_BAR, "Metal1", "Metal2")
@@ -124,14 +123,14 @@ def stage(k, x0):
     for x in nr_stripes[0::2] + [sn_switch[1]]:
         via(x, 0.95, "Metal1", "Metal2")
     hwire("Metal2", nr_stripes[1] - 0.15, nm_stripes[1] + 0.15, 3.05, 0.3)
-    hwire("Metal2", sn_switch[1] - 0.15, nr_stripes[-1] + 0.15, 0.95, 0.3)
+    hwire("Metal2", sn_switch[1] - 0.15, nr_stripes[-2] + 0.15, 0.95, 0.3)
 
     # PMOS drains and range sources on Metal2
     for x in [pm_stripes[1]] + pr_stripes[1::2]:
         via(x, P_DRAIN, "Metal1", "Metal2")
     for x in pr_stripes[0::2]:
         via(x, P_SOURCE, "Metal1", "Metal2")
-    hwire("Metal2", pm_stripes[1] - 0.15, pr_stripes[-2] + 0.15, P_DRAIN, 0.3)
+    hwire("Metal2", pm_stripes[1] - 0.15, pr_stripes[-1] + 0.15, P_DRAIN, 0.3)
     hwire("Metal2", pr_stripes[0] - 0.15, sp_switch[1] + 0.15, P_SOURCE, 0.3)
 
     # stage output: both drain straps, its ring track and the node capacitor
@@ -147,30 +146,22 @@ def stage(k, x0):
     via(sp_switch[0], VRING_RAIL[0] + 0.5, "Metal1", "Metal3")
     via(sp_switch[1], 2.0, "Metal1", "Metal3")
     via(sp_switch[1], P_SOURCE, "Metal2", "Metal3")
-    vwire("Metal3", sp_switch[1], 1.9, CAP_ROW + 1.5, 0.2)
+    vwire("Metal3", sp_switch[1], 1.9, P_SOURCE + 0.1, 0.2)
 
-    # sn down to its capacitor
-    via(sn_switch[1], 0.95, "Metal2", "Metal3")
-    vwire("Metal3", sn_switch[1], -3.4, 1.05, 0.2)
+    # n-well tie beside the tall PMOS fingers, for LU.a
+    place(pcell("ntap1", w="1u", l="24u"), x0 + 8.4, P_BOT)
+    box("Metal1", x0 + 8.5, P_BOT + 0.1, x0 + 9.3, VRING_RAIL[0] + 0.1)
+    box("pSD", x0 + 2.5, P_BOT - 0.4, x0 + 7.9, P_TOP + 0.4)
 
-    # CSN and CN on one VSS plate below the VSS rail
-    place(pcell("cmim", w="7.2u", l="7.2u"), x0 + 0.6, -12.2)
-    place(pcell("cmim", w="5u", l="5u"), x0 + 9.5, -10.0)
-    box("Metal5", x0, -12.8, x0 + 15.1, -4.4)
-    box("Metal5", x0 + 5.5, -4.4, x0 + 7.0, VSS_RAIL[1])
-    via(x0 + 6.25, -1.7, "Metal1", "Metal5", 2)
-    for x_tap, x_plate in ((sn_switch[1], x0 + 2.5), (x_out, x0 + 11.5)):
-        hwire("Metal3", x_tap - 0.1, x_plate, -3.4, 0.2)
-        via(x_plate, -3.4, "Metal3", "TopMetal1", 2)
-        box("TopMetal1", x_plate - 0.82, -6.0, x_plate + 0.82, -2.58)
-
-    # CSP on a VRING plate above the VRING rail
-    place(pcell("cmim", w="7.2u", l="7.2u"), x0 + 5.3, CAP_ROW + 3.1)
-    box("Metal5", x0 + 4.7, CAP_ROW + 2.5, x0 + 13.1, CAP_ROW + 10.9)
-    box("Metal5", x0 + 5.5, VRING_RAIL[0], x0 + 7.0, CAP_ROW + 2.5)
-    via(x0 + 6.25, sum(VRING_RAIL) / 2, "Metal1", "Metal5", 2)
-    via(sp_switch[1], CAP_ROW + 1.5, "Metal3", "TopMetal1", 2)
-    box("TopMetal1", sp_switch[1] - 0.82, CAP_ROW + 0.68, sp_switch[1] + 0.82, CAP_ROW + 4.1)
+    # CN on a VSS plate below the VSS rail
+    place(pcell("cmim", w="6.4u", l="6.4u"), x0 + 1.1, -12.2)
+    box("Metal5", x0 + 0.5, -12.8, x0 + 8.1, -4.4)
+    box("Metal5", x0 + 2.0, -4.4, x0 + 3.5, VSS_RAIL[1])
+    via(x0 + 2.75, -1.7, "Metal1", "Metal5", 2)
+    x_plate = x0 + 4.55
+    hwire("Metal3", x_plate, x_out + 0.1, -3.4, 0.2)
+    via(x_plate, -3.4, "Metal3", "TopMetal1", 2)
+    box("TopMetal1", x_plate - 0.82, -6.0, x_plate + 0.82, -2.58)
 
 
 for k in range(5):
@@ -216,7 +207,7 @@ for y in TRACKS:
     hwire("Metal4", X_IN - 0.3, x_n1 + 0.3, y, 0.3)
 
 # RANGE_S bus over the switch gates
-hwire("Metal2", 0.565 - 0.25, 4 * PITCH + 10.735 + 0.25, N_BAR, 0.26)
+hwire("Metal2", 0.565 - 0.25, 4 * PITCH + X_SWITCH_GATE + 0.25, N_BAR, 0.26)
 
 # rails with their ties
 row_end = SPLIT_X + 2.5 * len(INVERTERS)
@@ -228,7 +219,7 @@ place(pcell("ntap1", w=f"{row_end + 0.6:.2f}u", l="1u"), -0.6, VRING_RAIL[0])
 # wells and implants over the device rows
 box("ThickGateOx", -0.7, -0.6, row_end + 0.4, P_TOP + 0.7)
 box("NWell", -0.9, P_BOT - 0.62, row_end + 0.7, VRING_RAIL[1] + 0.3)
-box("pSD", -0.2, P_BOT - 0.4, row_end, P_TOP + 0.4)
+box("pSD", SPLIT_X - 0.2, P_BOT - 0.4, row_end, P_TOP + 0.4)
 
 # ports
 label("Metal1", "VSS", 1.0, sum(VSS_RAIL) / 2)

@@ -109,6 +109,17 @@ def test_frequency_uses_last_period(tmp_path):
     assert values["freq_mhz"] == pytest.approx(1.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_frequency_period_between_falling_edges(tmp_path, duty):
+    rising = steady(2.0, count=3)
+    write_clock(tmp_path / "clk.txt", rising, duty, stop=rising[-1] + (duty + 0.1) * 0.5e-6)
+    write_quiet_latch(tmp_path, rising)
+    values = measure.frequency(tmp_path)
+    assert values["freq_mhz"] == pytest.approx(2.0, rel=1e-4)
+    assert values["duty_pct"] == pytest.approx(duty * 100, abs=0.05)
+    assert values["swing_pct"] == pytest.approx(3.2 / 3.3 * 100, abs=0.05)
+
+
 def test_swing_ignores_edges_and_partial_swing(tmp_path):
     write_clock(tmp_path / "clk.txt", steady(4.0), 0.5, low=0.5, high=2.6)
     write_quiet_latch(tmp_path, steady(4.0))

@@ -79,24 +79,31 @@ def crossings(time, clk, vdd):
 
 
 def last_periods(time, clk, vdd, count=STEADY_PERIODS):
-    """Rising edges bounding the last `count` full periods, and the falling edge inside each."""
+    """Edges of the last `count` full periods, which may start on either kind of edge.
+
+    Returns the edges that bound the periods, the opposite edge inside each period,
+    and whether the periods start on a rising edge. Periods bounded by falling edges
+    let the benches record one and a half periods instead of two.
+    """
     rise, fall = crossings(time, clk, vdd)
-    if rise.size < count + 1:
-        raise MeasureError(f"only {max(rise.size - 1, 0)} full periods, {count} needed")
-    rise = rise[-count - 1:]
-    fall = fall[(fall > rise[0]) & (fall < rise[-1])]
-    return rise, fall
+    edges = np.sort(np.concatenate([rise, fall]))
+    if edges.size < 2 * count + 1:
+        raise MeasureError(f"only {max((edges.size - 1) // 2, 0)} full periods, {count} needed")
+    edges = edges[-2 * count - 1:]
+    return edges[0::2], edges[1::2], bool(np.isin(edges[0], rise))
 
 
 def clock(time, clk, vdd):
     """Frequency in MHz, duty cycle and swing in percent over the last full periods."""
-    rise, fall = last_periods(time, clk, vdd)
-    span = rise[-1] - rise[0]
-    freq_mhz = (rise.size - 1) / span * 1e-6
-    duty_pct = np.sum(fall - rise[:-1]) / span * 100
+    bounds, inner, rising = last_periods(time, clk, vdd)
+    span = bounds[-1] - bounds[0]
+    freq_mhz = (bounds.size - 1) / span * 1e-6
+    first = np.sum(inner - bounds[:-1])
+    duty_pct = (first if rising else span - first) / span * 100
 
-    high_times = (rise[:-1, None] + (fall - rise[:-1])[:, None] * PLATEAU).ravel()
-    low_times = (fall[:, None] + (rise[1:] - fall)[:, None] * PLATEAU).ravel()
+    first_times = (bounds[:-1, None] + (inner - bounds[:-1])[:, None] * PLATEAU).ravel()
+    second_times = (inner[:, None] + (bounds[1:] - inner)[:, None] * PLATEAU).ravel()
+    high_times, low_times = (first_times, second_times) if rising else (second_times, first_times)
     high = np.interp(high_times, time, clk).mean()
     low = np.interp(low_times, time, clk).mean()
     supply = np.interp(np.concatenate([high_times, low_times]), time, vdd).mean()

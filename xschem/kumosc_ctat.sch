@@ -45,7 +45,7 @@ C {lab_pin.sym} 80 840 0 1 {name=l20 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 120 810 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 840 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {CTAT master} 60 780 0 0 0.25 0.25 {}
-T {five units: the count sets the CTAT share in steps between whole output units} 160 820 0 0 0.18 0.18 {}
+T {ten units: one more or less moves the CTAT share by about 2% of the ring current} 160 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MC2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
 C {lab_pin.sym} 120 1030 0 0 {name=l23 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 80 1000 0 1 {name=l24 sig_type=std_logic lab=VGC}
@@ -66,3 +66,28 @@ C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 500 200 0 1 {name=l36 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 540 170 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 200 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 360 0 0 {name=MC6 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 540 390 0 0 {name=l39 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 500 360 0 1 {name=l40 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 540 330 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 360 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=MC7 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 540 550 0 0 {name=l43 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 500 520 0 1 {name=l44 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 540 490 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 520 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 680 0 0 {name=MC8 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 540 710 0 0 {name=l47 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 500 680 0 1 {name=l48 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 540 650 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 680 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 840 0 0 {name=MC9 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 540 870 0 0 {name=l51 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 500 840 0 1 {name=l52 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 540 810 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 840 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=MC10 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=25u}
+C {lab_pin.sym} 540 1030 0 0 {name=l55 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 500 1000 0 1 {name=l56 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 540 970 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 1000 0 0 {name=l58 sig_type=std_logic lab=VDD}

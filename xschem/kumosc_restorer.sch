@@ -22,7 +22,7 @@ C {lab_pin.sym} 120 170 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 80 200 0 1 {name=l6 sig_type=std_logic lab=ILIM}
 C {lab_pin.sym} 120 230 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {half of ILIM, the load doubles it back} 160 180 0 0 0.18 0.18 {}
+T {half of ILIM} 160 180 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 360 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=4u}
 C {lab_pin.sym} 120 390 0 0 {name=l9 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 80 360 0 1 {name=l10 sig_type=std_logic lab=pb}
@@ -32,13 +32,14 @@ C {sg13g2_pr/cap_cmim.sym} 100 520 0 0 {name=CD model=cap_cmim spiceprefix=X m=1
 C {lab_pin.sym} 100 490 0 0 {name=l13 sig_type=std_logic lab=ILIM}
 C {lab_pin.sym} 100 550 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {soaks up cascode kick from A and B} 160 500 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 680 0 0 {name=MLA model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=4u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 680 0 0 {name=MLA model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=4u}
 C {lab_pin.sym} 120 710 0 0 {name=l15 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 80 680 0 1 {name=l16 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 120 650 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 680 0 0 {name=l18 sig_type=std_logic lab=VDD}
 T {limited load} 60 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 840 0 0 {name=MLB model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=4u}
+T {half of ILIM, so the weak tap drive at 85 C and 3.6 V still pulls A and B down} 160 660 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 840 0 0 {name=MLB model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=1u l=4u}
 C {lab_pin.sym} 120 870 0 0 {name=l19 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 80 840 0 1 {name=l20 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 120 810 0 0 {name=l21 sig_type=std_logic lab=VDD}
