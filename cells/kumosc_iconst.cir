@@ -91,6 +91,7 @@ MS5 sg13_hv_nmos VCI SU VSS VSS w=1u l=2u ; opens the branch cascodes before NB 
 # start-up clamp
 MSC1 sg13_hv_nmos SU SU SC VSS w=0.5u l=20u ; two VGS on SU keep the VOTA floor below its final value
 MSC2 sg13_hv_nmos SC SC VSS VSS w=0.5u l=20u
-# OTA bias boost while starting
+# bias boosts while starting
 MS7 sg13_hv_nmos IB_OTA1 SU VSS VSS w=0.3u l=40u
 MS8 sg13_hv_nmos IB_OTA2 SU VSS VSS w=0.3u l=40u
+MS9 sg13_hv_nmos IB_CTAT SU VSS VSS w=0.3u l=40u ; charges the extractor node before the start-up lets go

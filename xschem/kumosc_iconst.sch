@@ -433,9 +433,15 @@ C {lab_pin.sym} 4320 170 0 0 {name=l307 sig_type=std_logic lab=IB_OTA1}
 C {lab_pin.sym} 4280 200 0 1 {name=l308 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 4320 230 0 0 {name=l309 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4320 200 0 0 {name=l310 sig_type=std_logic lab=VSS}
-T {OTA bias boost while starting} 4260 140 0 0 0.25 0.25 {}
+T {bias boosts while starting} 4260 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 360 0 0 {name=MS8 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
 C {lab_pin.sym} 4320 330 0 0 {name=l311 sig_type=std_logic lab=IB_OTA2}
 C {lab_pin.sym} 4280 360 0 1 {name=l312 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 4320 390 0 0 {name=l313 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4320 360 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 520 0 0 {name=MS9 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=40u}
+C {lab_pin.sym} 4320 490 0 0 {name=l315 sig_type=std_logic lab=IB_CTAT}
+C {lab_pin.sym} 4280 520 0 1 {name=l316 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 4320 550 0 0 {name=l317 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 520 0 0 {name=l318 sig_type=std_logic lab=VSS}
+T {charges the extractor node before the start-up lets go} 4360 500 0 0 0.18 0.18 {}

@@ -30,23 +30,24 @@ Every device is an sg13_hv MOS, npn13G2, rppd or cap_cmim of the IHP SG13G2 PDK.
 ## Results
 
 The figures below were printed by the whole sign-off of `signoff/kumosc.toml` in a fresh
-clone with an empty HOME on 2026-12-25 (`.ci/run`, started 14:14 UTC, SIGNOFF OPEN). The
-mirror and restorer are simulated from their extracted layouts, the ring, the bias blocks and
-the top-level wiring from the schematic with the estimated wires of `cells/kumosc_wires.spice`.
-Rows that are not met are listed in `signoff/pending` with their best figure.
+clone of commit 7da6bf0 with an empty HOME on 2026-12-25 (`.ci/run`, started 17:55 UTC,
+SIGNOFF OPEN). The mirror, ring and restorer are simulated from their extracted layouts, the
+bias blocks and the top-level wiring from the schematic with the estimated wires of
+`cells/kumosc_wires.spice`. Rows that are not met are listed in `signoff/pending` with their
+best figure.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Frequency, low range | 0.95 to 1.05 MHz | 1.005 MHz | tt | met |
-| Frequency, high range | 3.8 to 4.2 MHz | 3.994 MHz | tt | met |
-| Temperature spread | at most 7% (stretch 2% at tt) | 3.19%, and 0.23 to 0.51% at tt | ff_hot, high range, 3.6 V | met, stretch met |
-| Supply change | at most 5% | 0.19% | ff_hot, high range, 85 C | met |
-| Supply current, low range | at most 10 uA (stretch 6 uA) | 6.39 uA | tt | met, stretch not met |
-| Supply current, high range | at most 16 uA | 15.37 uA | tt | met |
-| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 43.8 us | ss_cold, 85 C | met |
-| Mismatch, sigma over mean | at most 3% | 1.33% over 30 samples | tt | met |
-| Duty cycle, typical | 45 to 55% | 46.2 to 48.9% | tt, high range | met |
-| Duty cycle, every corner | 40 to 60% | 42.1 to 53.3% | ff_hot, high range | met |
+| Frequency, low range | 0.95 to 1.05 MHz | 1.000 MHz | tt | met |
+| Frequency, high range | 3.8 to 4.2 MHz | 4.033 MHz | tt | met |
+| Temperature spread | at most 7% (stretch 2% at tt) | 2.49%, and 0.29 to 0.98% at tt | ss_cold, low range, 2.7 V | met, stretch met |
+| Supply change | at most 5% | 0.16% | ff_hot, high range, 85 C | met |
+| Supply current, low range | at most 10 uA (stretch 6 uA) | 6.33 uA | tt | met, stretch not met |
+| Supply current, high range | at most 16 uA | 15.03 uA | tt | met |
+| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 43.0 us | ss_cold, 85 C | met |
+| Mismatch, sigma over mean | at most 3% | 1.30% over 30 samples | tt | met |
+| Duty cycle, typical | 45 to 55% | 48.2 to 50.6% | tt, low range | met |
+| Duty cycle, every corner | 40 to 60% | 47.0 to 54.9% | ss_cold, high range | met |
 | Output swing | at least 95% of VDD | 100% | every corner | met |
 | Phase margin, constant loop | at least 45 deg | 55.6 deg | ff_hot | met |
 | Gain margin, constant loop | at least 10 dB | 11.9 dB | ss_cold | met |
@@ -58,10 +59,10 @@ Rows that are not met are listed in `signoff/pending` with their best figure.
 | CTAT share of the ring current | at most 0.5 | 0.218 | tt | met |
 | Restorer latch pulse | at most 25 ns | 1.11 ns | ss_cold | met |
 | Restorer latch overlap | 0 ns | 0 ns | every corner | met |
-| Supply step at -40 C, shortest pulse | at least 40% | 46.3% | 3.6 to 2.7 V | met |
+| Supply step at -40 C, shortest pulse | at least 40% | 48.2% | 3.6 to 2.7 V | met |
 | Supply step at -40 C, recovery | at most 20 us | 0 us | both steps | met |
-| RANGE toggle at -40 C, shortest pulse | at least 40% | 43.9% (45.3% from low to high) | high to low | met |
-| RANGE toggle at -40 C, settling | at most 25 us | 21.3 us (10.8 us from high to low) | low to high | met |
+| RANGE toggle at -40 C, shortest pulse | at least 40% | 44.6% (44.9% from low to high) | high to low | met |
+| RANGE toggle at -40 C, settling | at most 25 us | 21.4 us (10.8 us from high to low) | low to high | met |
 | Bias start-up at -40 C over 30 samples | at most 50 us | 45.0 us | tt, sample 21 | met |
 | LU.b, every drawn block | at most 20 um | 9.8 um | restorer | met |
 | Wide-metal spacing, every drawn block | 0 | 0 | | met |
@@ -72,10 +73,10 @@ The drawn blocks' own configurations (`signoff/kumosc_mirror.toml`, `kumosc_ring
 crossing runs outside CI are in `doc/crossings.rst`. Every transient and operating point of
 that run finished: 60 spread points, 54 supply points, 36 frequency runs with the 30
 mismatch samples, 6 start-up runs, 36 bias start-up runs with their 30 samples, and the
-supply-step and RANGE-toggle runs. The mismatch figure is not comparable sample by sample
-with earlier runs (1.64%): the kit's mismatch model draws an area factor for every cap_cmim,
-so the capacitors added since (five in the start-up chain, one on the mirror's range cascode
-gate) change the draws of the devices netlisted after them.
+supply-step and RANGE-toggle runs. None of its 120 run logs holds "timestep too small" or an
+aborted run. The mismatch figure is not comparable sample by sample with earlier runs: the
+kit's mismatch model draws an area factor for every cap_cmim, so the capacitors added or
+removed since change the draws of the devices netlisted after them.
 
 ## Temperature compensation
 
@@ -96,16 +97,23 @@ The CTAT figures come from the four (tt, ss_cold) or three (ff_hot) temperatures
 slow clock still left ten periods in the bench's window of that time. Because the frequency
 is close to proportional to the fed current, the frequency at a given share is close to the
 weighted sum of the two curves, so we picked the share with the smallest worst-corner
-spread of that sum, about 0.22 of the current at 27 C. The share moves in steps set by two
-counts: the output units (7 in the low range) and the units of the CTAT master in the ctat
-block, which divide the CTAT current. With 2 CTAT output units the share is 0.26, 0.218 and
-0.189 for a CTAT master of 4, 5 and 6 units, and 3 CTAT units give 0.247 and 0.273 with 8
-and 7. We chose 5 constant and 2 CTAT output units with a five-unit CTAT master, which gives
-a share of 0.218 (current bench, tt) and 1.004 MHz and 3.990 MHz at tt without a trim.
+spread of that sum, about 0.22 of the current at 27 C. The share is set by the number of
+units in the CTAT master in the ctat block, which divides the CTAT current among them. The
+mirror has 5 constant and 4 CTAT output units in the low range, and each CTAT output unit
+copies one master unit, so one master unit more or less moves the share by about 1.9% of the
+ring current. Narrow output units, which would have given fine steps in the mirror itself,
+did not track the 2u/25u masters over temperature (Design failures, Temperature spread).
+We ran the spread bench at its worst points with nine, ten and eleven master units:
 
-The fine steps that were asked for, about 2% of the ring current, were first tried with
-0.3u by 30u output units. They did not track the 2u/25u masters over temperature and the
-spread rose to 16 to 20% (Design failures, Temperature spread), so the steps are now 3 to 4%.
+| CTAT master units | Share | Worst spread | Where |
+|---|---|---|---|
+| 9 | 0.236 | 3.67% | ss_cold, low range, 2.7 V |
+| 10 | 0.218 | 2.73% | ff_hot, high range, 3.6 V |
+| 11 | 0.202 | 4.15% | ff_hot, high range, 3.6 V |
+
+These come from `signoff sim` runs of the spread bench on the extracted mirror, ring and
+restorer, before the ring was redrawn with fewer fingers. We kept ten units, a share of
+0.218 (current bench, tt).
 
 ## Blocks
 
@@ -113,9 +121,9 @@ spread rose to 16 to 20% (Design failures, Temperature spread), so the steps are
 |---|---|---|---|
 | kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | not drawn |
 | kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | not drawn |
-| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, five-unit CTAT master | not drawn |
-| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 131.7 by 64.0 um |
-| kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 92.6 by 50.1 um |
+| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | not drawn |
+| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 157.3 by 72.0 um |
+| kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 62.6 by 55.5 um |
 | kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 45 by 40 um |
 | kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) | |
 | kumosc | `cells/kumosc.spice` | top level (hand-written) | |
@@ -133,11 +141,11 @@ drawn block has a sign-off configuration of kind analog of its own
 (`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
 with the kit's DRC, an LVS match and one row from a short bench of that block alone.
 
-| Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 14:42 UTC) |
+| Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 17:55 UTC) |
 |---|---|---|
-| mirror | 35 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9985 at ff_hot (3.92 to 4.08) |
-| ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.461 V at ff_hot (0.4 to 0.8 V) |
-| restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.60% at ff_hot (40 to 60%) |
+| mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
+| ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.468 V at ff_hot (0.4 to 0.8 V) |
+| restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.65% at ff_hot (40 to 60%) |
 
 The ring's configuration also carries a planted drawing slip (the range fingers' NMOS drains
 left off their strap), which its LVS catches. `tools/rules.py` measures two of the kit's rules
@@ -146,11 +154,14 @@ outside an n-well within 20 um of a substrate tie) and the wide-metal spacings M
 Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
 `doc/layout_ring.png` and `doc/layout_restorer.png`.
 
-The whole-circuit benches simulate the extracted mirror and restorer. The ring is drawn and
-passes its own configuration, but the whole circuit does not hold its rows with it yet
-(Design failures, Whole circuit with the extracted ring), so it still simulates the ring's
-schematic with the estimated node wires of `cells/kumosc_wires.spice`. The bias blocks and
-the top-level wiring are not drawn yet, and their wires are estimated there too.
+The whole-circuit benches simulate the extracted mirror, ring and restorer. The ring's node
+capacitors are sized on its extracted devices, so its schematic, which carries the kit's
+pre-layout estimates, runs about 12% slower than the drawn ring (Design failures, Whole
+circuit with the extracted ring). Magic extracts every finger as a device of its own, so the
+ring and the mirror's cascodes are drawn with few, long fingers to keep the whole sign-off
+within its CPU budget (Design failures, CPU time with the extracted ring). The bias blocks
+and the top-level wiring are not drawn yet, and their wires are estimated in
+`cells/kumosc_wires.spice`.
 
 ## Use
 
@@ -184,8 +195,9 @@ in `signoff/pending`.
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` at each corner of the
 specification. The top-level benches find the operating point with the splitter's first node
 held low and the restorer's latch held in the state that follows from it, start the ring with a 1 ns
-kick into one ring node, wait 2.5 us (low range) or 1 us (high range), after which a period
-is within 0.06% of its settled value at tt, ss_cold and ff_hot, and measure one whole period.
+kick into one ring node, wait 1.5 us (low range) or 1 us (high range), after which every
+period is within 0.03% of the settled one at tt, ss_cold and ff_hot, and measure one whole
+period between like edges of either kind, which needs one and a half periods of record.
 The start-up bench measures ten periods after the clock has settled. The supply-step and
 RANGE-toggle benches disturb a running clock at 4 us. `tools/measure.py` turns the saved CLK
 waveforms into frequency, duty cycle, swing, spread, settling and recovery times and the
@@ -197,21 +209,20 @@ at a time on eight cores, so these wall times are a little above the CPU time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 17 min | 0.7 min |
+| frequency (with 30 mismatch samples) | 36 | 14 min | 0.5 min |
 | current | 2 | 1 min | 0.5 min |
-| spread | 12 | 32 min | 3.0 min |
-| supply | 18 | 26 min | 1.8 min |
-| startup | 6 | 21 min | 4.3 min |
-| supply_step | 2 | 5 min | 2.6 min |
-| range_toggle | 2 | 10 min | 5.3 min |
+| spread | 12 | 25 min | 2.9 min |
+| supply | 18 | 23 min | 1.7 min |
+| startup | 6 | 23 min | 4.7 min |
+| supply_step | 2 | 5 min | 2.3 min |
+| range_toggle | 2 | 10 min | 5.6 min |
 | stability, bias_startup (with 30 samples), rules | 42 | 3 min | under 0.1 min |
 
 The whole `.ci/run` of that clone, with the unit tests, the netlists, the layouts and all
-four configurations, took 117.3 CPU-minutes of user time and 0.8 of system time, within the
-budget of 120 CPU-minutes by less than two minutes, and 19 minutes of wall time on eight
-cores; the whole-circuit sign-off took 1052 s of it. The run before it, without the mirror's
-cascode-gate capacitor, took 113.6 CPU-minutes, and a third fresh-clone run of the same
-circuit (14:42 UTC, only documents changed) took 115.1 CPU-minutes of user time, 0.8 of system
-time and 18.5 minutes of wall time. The margin is small, and a slower machine may pass the
-budget; on two cores the whole run would take about an hour of wall time. `.ci/run` prints the wall time of each configuration and the CPU
-time used so far.
+four configurations, took 106.1 CPU-minutes of user time and 0.7 of system time, within the
+budget of 120 CPU-minutes, and 18.1 minutes of wall time on eight cores; the whole-circuit
+sign-off took 984 s of it. On two cores the whole run would take about 55 minutes of wall
+time. The CPU time of one deck varied by up to a third between runs at different times on
+this machine (Design failures, CPU time with the extracted ring), so the margin is smaller
+than it looks. `.ci/run` prints the wall time of each configuration and the CPU time used so
+far.
