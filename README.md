@@ -30,7 +30,7 @@ Every device is an sg13_hv MOS, npn13G2, rppd or cap_cmim of the IHP SG13G2 PDK.
 ## Results
 
 The figures below were printed by the whole sign-off of `signoff/kumosc.toml` in a fresh
-clone of commit 7da6bf0 with an empty HOME on 2026-12-25 (`.ci/run`, started 17:55 UTC,
+clone of commit 4bca721 with an empty HOME on 2026-12-25 (`.ci/run`, started 18:36 UTC,
 SIGNOFF OPEN). The mirror, ring and restorer are simulated from their extracted layouts, the
 bias blocks and the top-level wiring from the schematic with the estimated wires of
 `cells/kumosc_wires.spice`. Rows that are not met are listed in `signoff/pending` with their
@@ -44,8 +44,8 @@ best figure.
 | Supply change | at most 5% | 0.16% | ff_hot, high range, 85 C | met |
 | Supply current, low range | at most 10 uA (stretch 6 uA) | 6.33 uA | tt | met, stretch not met |
 | Supply current, high range | at most 16 uA | 15.03 uA | tt | met |
-| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 43.0 us | ss_cold, 85 C | met |
-| Mismatch, sigma over mean | at most 3% | 1.30% over 30 samples | tt | met |
+| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 45.5 us | ss_cold, 85 C | met |
+| Mismatch, sigma over mean | at most 3% | 1.40% over 30 samples | tt | met |
 | Duty cycle, typical | 45 to 55% | 48.2 to 50.6% | tt, low range | met |
 | Duty cycle, every corner | 40 to 60% | 47.0 to 54.9% | ss_cold, high range | met |
 | Output swing | at least 95% of VDD | 100% | every corner | met |
@@ -53,7 +53,7 @@ best figure.
 | Gain margin, constant loop | at least 10 dB | 11.9 dB | ss_cold | met |
 | Phase margin, CTAT loop | at least 45 deg | 94.1 deg | ff_hot | met |
 | Gain margin, CTAT loop | at least 10 dB | 11.2 dB | ss_cold | met |
-| Bias start-up, 10 us ramp | at most 50 us | 45.2 us | ss_cold, 85 C | met |
+| Bias start-up, 10 us ramp | at most 50 us | 46.2 us | ss_cold, 85 C | met |
 | Bias start-up, 1 ms ramp | at most 50 us | 0 us | every corner | met |
 | Largest npn13G2 VCE | at most 1 V | 0.72 V | tt, -40 C | met |
 | CTAT share of the ring current | at most 0.5 | 0.218 | tt | met |
@@ -63,7 +63,7 @@ best figure.
 | Supply step at -40 C, recovery | at most 20 us | 0 us | both steps | met |
 | RANGE toggle at -40 C, shortest pulse | at least 40% | 44.6% (44.9% from low to high) | high to low | met |
 | RANGE toggle at -40 C, settling | at most 25 us | 21.4 us (10.8 us from high to low) | low to high | met |
-| Bias start-up at -40 C over 30 samples | at most 50 us | 45.0 us | tt, sample 21 | met |
+| Bias start-up at -40 C over 30 samples | at most 50 us | 38.3 us | tt, sample 20 | met |
 | LU.b, every drawn block | at most 20 um | 9.8 um | restorer | met |
 | Wide-metal spacing, every drawn block | 0 | 0 | | met |
 | Model against transistors | at most 2% | none | | no model yet |
@@ -74,9 +74,10 @@ crossing runs outside CI are in `doc/crossings.rst`. Every transient and operati
 that run finished: 60 spread points, 54 supply points, 36 frequency runs with the 30
 mismatch samples, 6 start-up runs, 36 bias start-up runs with their 30 samples, and the
 supply-step and RANGE-toggle runs. None of its 120 run logs holds "timestep too small" or an
-aborted run. The mismatch figure is not comparable sample by sample with earlier runs: the
-kit's mismatch model draws an area factor for every cap_cmim, so the capacitors added or
-removed since change the draws of the devices netlisted after them.
+aborted run. The mismatch figure is not comparable sample by sample with earlier runs: the kit's
+mismatch model draws a value for every cap_cmim as well as for the transistors, so the draws
+depend on the devices in the netlist. It moved from 1.30% to 1.40% when MS9 was added (the
+fresh-clone runs of 17:55 and 18:36 UTC).
 
 ## Temperature compensation
 
@@ -141,7 +142,7 @@ drawn block has a sign-off configuration of kind analog of its own
 (`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
 with the kit's DRC, an LVS match and one row from a short bench of that block alone.
 
-| Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 17:55 UTC) |
+| Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 18:36 UTC) |
 |---|---|---|
 | mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.468 V at ff_hot (0.4 to 0.8 V) |
@@ -209,20 +210,20 @@ at a time on eight cores, so these wall times are a little above the CPU time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 14 min | 0.5 min |
-| current | 2 | 1 min | 0.5 min |
-| spread | 12 | 25 min | 2.9 min |
-| supply | 18 | 23 min | 1.7 min |
-| startup | 6 | 23 min | 4.7 min |
+| frequency (with 30 mismatch samples) | 36 | 12 min | 0.5 min |
+| current | 2 | 1 min | 0.4 min |
+| spread | 12 | 25 min | 2.7 min |
+| supply | 18 | 21 min | 1.5 min |
+| startup | 6 | 19 min | 3.8 min |
 | supply_step | 2 | 5 min | 2.3 min |
-| range_toggle | 2 | 10 min | 5.6 min |
+| range_toggle | 2 | 10 min | 5.2 min |
 | stability, bias_startup (with 30 samples), rules | 42 | 3 min | under 0.1 min |
 
 The whole `.ci/run` of that clone, with the unit tests, the netlists, the layouts and all
-four configurations, took 106.1 CPU-minutes of user time and 0.7 of system time, within the
-budget of 120 CPU-minutes, and 18.1 minutes of wall time on eight cores; the whole-circuit
-sign-off took 984 s of it. On two cores the whole run would take about 55 minutes of wall
-time. The CPU time of one deck varied by up to a third between runs at different times on
+four configurations, took 98.5 CPU-minutes of user time and 0.7 of system time, within the
+budget of 120 CPU-minutes, and 16.6 minutes of wall time on eight cores; the whole-circuit
+sign-off took 902 s of it. The run before it (commit 7da6bf0, without MS9) took 106.1
+CPU-minutes. On two cores the whole run would take about 50 minutes of wall time. The CPU time of one deck varied by up to a third between runs at different times on
 this machine (Design failures, CPU time with the extracted ring), so the margin is smaller
 than it looks. `.ci/run` prints the wall time of each configuration and the CPU time used so
 far.
