@@ -75,8 +75,6 @@ TRACKS = [9.1 + 1.5 * j for j in range(5)]
 PITCH = 10.0
 SPLIT_X = 5 * PITCH + 1.0
 X_IN = 5.0
-X_OUT = 6.10
-X_SWITCH_GATE = 7.415
 
 
 def gate_bar(gates, y):
@@ -134,7 +132,7 @@ def stage(k, x0):
     hwire("Metal2", pr_stripes[0] - 0.15, sp_switch[1] + 0.15, P_SOURCE, 0.3)
 
     # stage output: both drain straps, its ring track and the node capacitor
-    x_out = x0 + X_OUT
+    x_out = nm_stripes[1]
     via(x_out, 3.05, "Metal2", "Metal3")
     via(x_out, P_DRAIN, "Metal2", "Metal3")
     vwire("Metal3", x_out, -3.4, P_DRAIN + 0.1, 0.2)
@@ -162,10 +160,10 @@ def stage(k, x0):
     hwire("Metal3", x_plate, x_out + 0.1, -3.4, 0.2)
     via(x_plate, -3.4, "Metal3", "TopMetal1", 2)
     box("TopMetal1", x_plate - 0.82, -6.0, x_plate + 0.82, -2.58)
+    return sn_gate + sp_gate
 
 
-for k in range(5):
-    stage(k, k * PITCH)
+switch_gates = [stage(k, k * PITCH) for k in range(5)]
 
 # phase splitter: n1 -> s -> t1 -> TAP, and s -> TAPB
 INVERTERS = [("s", 1.0, 3.0), ("t1", 1.2, 3.0), ("TAP", 3.0, 7.0), ("TAPB", 1.0, 2.0)]
@@ -207,7 +205,7 @@ for y in TRACKS:
     hwire("Metal4", X_IN - 0.3, x_n1 + 0.3, y, 0.3)
 
 # RANGE_S bus over the switch gates
-hwire("Metal2", 0.565 - 0.25, 4 * PITCH + X_SWITCH_GATE + 0.25, N_BAR, 0.26)
+hwire("Metal2", switch_gates[0][0] - 0.25, switch_gates[-1][-1] + 0.25, N_BAR, 0.26)
 
 # rails with their ties
 row_end = SPLIT_X + 2.5 * len(INVERTERS)
