@@ -85,7 +85,7 @@ A current-fed ring settles at the ring supply VRING where it draws the fed curre
 frequency rises with temperature at a fixed current because VRING falls. The mirror feeds
 the ring from two kinds of units on the same 2u/25u device: constant units on VG and CTAT
 units on VGC. We measured the ring on each current alone with the spread bench (schematic,
-low range, 3.3 V, five temperatures), once with all seven output units on VG and once with
+low range, 3.3 V, five temperatures, runs made for commit 8b39436), once with all seven output units on VG and once with
 all seven on VGC:
 
 | Corner | Ring on the constant current | Ring on the CTAT current |
@@ -112,8 +112,9 @@ We ran the spread bench at its worst points with nine, ten and eleven master uni
 | 10 | 0.218 | 2.73% | ff_hot, high range, 3.6 V |
 | 11 | 0.202 | 4.15% | ff_hot, high range, 3.6 V |
 
-These come from `signoff sim` runs of the spread bench on the extracted mirror, ring and
-restorer, before the ring was redrawn with fewer fingers. We kept ten units, a share of
+These come from the spread bench on the extracted mirror, ring and restorer, before the ring
+was redrawn with fewer fingers: the whole sign-off started at 16:45 UTC for ten units and
+`signoff sim` runs at about 17:15 UTC for nine and eleven. We kept ten units, a share of
 0.218 (current bench, tt).
 
 ## Blocks
@@ -157,8 +158,9 @@ Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
 
 The whole-circuit benches simulate the extracted mirror, ring and restorer. The ring's node
 capacitors are sized on its extracted devices, so its schematic, which carries the kit's
-pre-layout estimates, runs about 12% slower than the drawn ring (Design failures, Whole
-circuit with the extracted ring). Magic extracts every finger as a device of its own, so the
+pre-layout estimates, runs about 13% slower than the drawn ring (0.942 against 1.079 MHz on
+the ring's own bench at tt, `signoff sim` runs at 17:28 and 19:01 UTC; Design failures,
+Whole circuit with the extracted ring). Magic extracts every finger as a device of its own, so the
 ring and the mirror's cascodes are drawn with few, long fingers to keep the whole sign-off
 within its CPU budget (Design failures, CPU time with the extracted ring). The bias blocks
 and the top-level wiring are not drawn yet, and their wires are estimated in
