@@ -225,7 +225,10 @@ The whole `.ci/run` of that clone, with the unit tests, the netlists, the layout
 four configurations, took 98.5 CPU-minutes of user time and 0.7 of system time, within the
 budget of 120 CPU-minutes, and 16.6 minutes of wall time on eight cores; the whole-circuit
 sign-off took 902 s of it. The run before it (commit 7da6bf0, without MS9) took 106.1
-CPU-minutes. On two cores the whole run would take about 50 minutes of wall time. The CPU time of one deck varied by up to a third between runs at different times on
+CPU-minutes. A fresh clone of commit 5ed5fff in a temporary folder (19:00 UTC, only a layout
+script tidied, same geometry) printed the same figures and took 106.9 CPU-minutes, 18.0
+minutes of wall time and 985 s for the whole-circuit sign-off. On two cores the whole run
+would take about 55 minutes of wall time. The CPU time of one deck varied by up to a third between runs at different times on
 this machine (Design failures, CPU time with the extracted ring), so the margin is smaller
 than it looks. `.ci/run` prints the wall time of each configuration and the CPU time used so
 far.
