@@ -16,6 +16,9 @@ XPB tapb inb vring vring sg13_hv_pmos w=7u l=0.45u ng=1 m=1
 Xdut vdd 0 tap tapb ilim clk kumosc_restorer
 Cload clk 0 50f
 
+* the latch held in the state that TAP high gives, for the operating point only
+.ic v(xdut.q)={vdd} v(xdut.qb)=0
+
 .control
 set num_threads=1
 tran 1n 13u

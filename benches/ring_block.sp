@@ -19,11 +19,11 @@ Iilim 0 ilim 0.13u
 xrestorer vdd 0 tap tapb ilim clk kumosc_restorer
 Cload clk 0 50f
 
-* The taps are held in one state for the operating point only, so the restorer latch
-* starts decided (see benches/steady.spice). n5 is held low with them, in the same state,
-* so the ring starts running from there. From its balanced DC point the operating point
-* failed at ss_cold (gmin and source stepping and the transient fallback all stopped).
-.ic v(tap)=0 v(tapb)=0.6 v(xring.n5)=0
+* A ring node is held low for the operating point only, so the ring starts decided and running,
+* and the restorer latch is held in the state that follows from it (see benches/start.spice).
+* From its balanced DC point the operating point failed at ss_cold (gmin and source stepping and
+* the transient fallback all stopped).
+.ic v(xring.n4)=0 v(xrestorer.q)=0 v(xrestorer.qb)={vdd}
 
 .options method=gear reltol=1e-4
 

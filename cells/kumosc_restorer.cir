@@ -12,9 +12,16 @@ MLB sg13_hv_pmos yb pb VDD VDD w=1u l=4u
 MXA sg13_hv_pmos A B ya VDD w=1u l=0.45u
 MXB sg13_hv_pmos B A yb VDD w=1u l=0.45u
 
+# input pair
+MT sg13_hv_pmos TAIL pb VDD VDD w=1u l=4u ; half of ILIM
+MPA sg13_hv_pmos da TAPB TAIL VDD w=2u l=0.45u ; compares two ring nodes, so both CLK edges come from one crossing
+MPB sg13_hv_pmos db TAP TAIL VDD w=2u l=0.45u
+MDA sg13_hv_nmos da da VSS VSS w=0.3u l=1u
+MDB sg13_hv_nmos db db VSS VSS w=0.3u l=1u
+
 # pull-down pair
-MIA sg13_hv_nmos xa TAP VSS VSS w=10u l=0.45u ng=2 ; several times ILIM at a gate swing of VRING
-MIB sg13_hv_nmos xb TAPB VSS VSS w=10u l=0.45u ng=2
+MIA sg13_hv_nmos xa da VSS VSS w=4u l=0.45u ; thirty times the winning side's current, several times ILIM
+MIB sg13_hv_nmos xb db VSS VSS w=4u l=0.45u
 MCA sg13_hv_nmos A ILIM xa VSS w=4u l=0.45u ; keeps the VDD swing off TAP
 MCB sg13_hv_nmos B ILIM xb VSS w=4u l=0.45u
 

@@ -38,7 +38,8 @@ NMOS_SIDE_A = [
     [("MFA", "A", "kda", "fa", 0.3, 1, 1), ("MFA2", "fa", "ka", "VSS", 0.3, 0.45, 1),
      ("MKDAN", "VSS", "as", "kda", 0.3, 0.45, 1)],
     [("MCA", "xa", "ILIM", "A", 4, 0.45, 1)],
-    [("MIA", "VSS", "TAP", "xa", 10, 0.45, 2)],
+    [("MIA", "VSS", "da", "xa", 4, 0.45, 1)],
+    [("MDA", "VSS", "da", "da", 0.3, 1, 1)],
 ]
 NMOS_SIDE_B = [
     [("MRN1", "resetn", "bb", "r1", 1.5, 0.45, 1), ("MRN2", "r1", "as", "r2", 1.5, 0.45, 1),
@@ -49,7 +50,8 @@ NMOS_SIDE_B = [
     [("MFB", "B", "kdb", "fb", 0.3, 1, 1), ("MFB2", "fb", "kb", "VSS", 0.3, 0.45, 1),
      ("MKDBN", "VSS", "bs", "kdb", 0.3, 0.45, 1)],
     [("MCB", "xb", "ILIM", "B", 4, 0.45, 1)],
-    [("MIB", "VSS", "TAPB", "xb", 10, 0.45, 2)],
+    [("MIB", "VSS", "db", "xb", 4, 0.45, 1)],
+    [("MDB", "VSS", "db", "db", 0.3, 1, 1)],
 ]
 # shared devices, left to right, each unit with its mirror flag
 NMOS_CENTRE = [
@@ -70,6 +72,7 @@ PMOS_SIDE_A = [
     [("MASP", "as", "ab", "VDD", 0.3, 1, 1)],
     [("MKDAP", "kda", "as", "VDD", 0.6, 0.45, 1)],
     [("MLA", "VDD", "pb", "ya", 1, 4, 1)],
+    [("MPA", "TAIL", "TAPB", "da", 2, 0.45, 1)],
 ]
 PMOS_SIDE_B = [
     [("MRP1", "resetn", "bb", "VDD", 1, 0.45, 1), ("MRP2", "VDD", "as", "resetn", 1, 0.45, 1),
@@ -80,12 +83,14 @@ PMOS_SIDE_B = [
     [("MBSP", "bs", "bb", "VDD", 0.3, 1, 1)],
     [("MKDBP", "kdb", "bs", "VDD", 0.6, 0.45, 1)],
     [("MLB", "VDD", "pb", "yb", 1, 4, 1)],
+    [("MPB", "TAIL", "TAP", "db", 2, 0.45, 1)],
 ]
 PMOS_CENTRE = [
     ([("MQP1", "q", "setn", "VDD", 1, 0.45, 1), ("MQP2", "VDD", "qb", "q", 1, 0.45, 1)], False),
     ([("MOP", "VDD", "qd", "CLK", 2, 0.45, 1)], True),
     ([("MPRP", "VDD", "q", "qd", 1, 1, 1)], False),
     ([("MPD", "VDD", "pb", "pb", 1, 4, 1)], True),
+    ([("MT", "VDD", "pb", "TAIL", 1, 4, 1)], False),
     ([("MQBP1", "qb", "resetn", "VDD", 1, 0.45, 1), ("MQBP2", "VDD", "q", "qb", 1, 0.45, 1)],
      True),
 ]
@@ -227,7 +232,7 @@ for dev, x0, mirrored in row_positions(NMOS_SIDE_A, NMOS_SIDE_B, NMOS_CENTRE):
 # PMOS row alone high. Complements never run on neighbouring tracks, and the static pb
 # separates ab from bb.
 TRACKS = [
-    ["TAP", "ILIM", "TAPB"],
+    ["ILIM"],
     ["xa", "kda", "qd", "kdb", "xb"],
     ["ka", "CLK", "kb"],
     ["as"],
@@ -240,6 +245,9 @@ TRACKS = [
     ["B"],
     ["bs"],
     ["ya", "setn", "resetn", "yb"],
+    ["TAIL"],
+    ["da", "db"],
+    ["TAPB", "TAP"],
 ]
 ALL_PMOS = [d for unit in PMOS_SIDE_A + PMOS_SIDE_B + [u for u, _ in PMOS_CENTRE] for d in unit]
 nets = {net for dev in ALL_NMOS + ALL_PMOS for net in dev[1:4]} - {"VDD", "VSS"} - INTERNAL
@@ -274,11 +282,11 @@ for net, points in pins.items():
                 low, high = (high - 0.72, high) if y > yt else (low, low + 0.72)
             box("Metal2", x - 0.1, low, x + 0.1, high)
             if landed and x - landed[-1] < 0.45:
-                # two verticals of one net this close share one via
+                # verticals of one net this close are joined and share the first one's via
                 box("Metal2", landed[-1] - 0.1, yt - 0.145, x + 0.1, yt + 0.145)
             else:
                 square("Via2", x, yt, 0.095)
-                landed.append(x)
+            landed.append(x)
         else:
             box("Metal2", x - 0.1, y - 0.37, x + 0.1, y + 0.37)
             square("Via2", x, y, 0.095)

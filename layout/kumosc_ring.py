@@ -1,4 +1,4 @@
-# kumosc_ring: five ring stages in a row, phase splitter after stage 5
+# kumosc_ring: five ring stages in a row, TAP and TAPB on the tracks of n1 and n2
 import sys
 
 from kit import finish, new_layout, pya
@@ -7,7 +7,8 @@ layout, top = new_layout("kumosc_ring")
 
 LAYERS = {"GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
           "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
-          "ThickGateOx": (44, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25)}
+          "ThickGateOx": (44, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25),
+          "Metal4.text": (50, 25)}
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 cells = {}
 
@@ -73,7 +74,7 @@ N_BAR = N_TOP + 0.33
 P_BAR = P_BOT - 0.33
 TRACKS = [9.1 + 1.5 * j for j in range(5)]
 PITCH = 10.0
-SPLIT_X = 5 * PITCH + 1.0
+ROW_END = 5 * PITCH + 1.0
 X_IN = 5.0
 
 
@@ -152,63 +153,28 @@ def stage(k, x0):
     box("pSD", x0 + 2.5, P_BOT - 0.4, x0 + 7.9, P_TOP + 0.4)
 
     # CN on a VSS plate below the VSS rail
-    place(pcell("cmim", w="6.4u", l="6.4u"), x0 + 1.1, -12.2)
-    box("Metal5", x0 + 0.5, -12.8, x0 + 8.1, -4.4)
+    place(pcell("cmim", w="7u", l="7u"), x0 + 1.1, -12.8)
+    box("Metal5", x0 + 0.5, -13.4, x0 + 8.7, -4.4)
     box("Metal5", x0 + 2.0, -4.4, x0 + 3.5, VSS_RAIL[1])
     via(x0 + 2.75, -1.7, "Metal1", "Metal5", 2)
     x_plate = x0 + 4.55
     hwire("Metal3", x_plate, x_out + 0.1, -3.4, 0.2)
     via(x_plate, -3.4, "Metal3", "TopMetal1", 2)
-    box("TopMetal1", x_plate - 0.82, -6.0, x_plate + 0.82, -2.58)
+    box("TopMetal1", x_plate - 0.82, -7.0, x_plate + 0.82, -2.58)
     return sn_gate + sp_gate
 
 
 switch_gates = [stage(k, k * PITCH) for k in range(5)]
 
-# phase splitter: n1 -> s -> t1 -> TAP, and s -> TAPB
-INVERTERS = [("s", 1.0, 3.0), ("t1", 1.2, 3.0), ("TAP", 3.0, 7.0), ("TAPB", 1.0, 2.0)]
-links = {}
-for i, (name, wn, wp) in enumerate(INVERTERS):
-    x = SPLIT_X + 2.5 * i
-    n_stripes, n_gates = mos("nmosHV", x, 0.0, wn)
-    p_stripes, p_gates = mos("pmosHV", x, P_BOT, wp)
-    vwire("Metal1", n_stripes[0], VSS_RAIL[1] - 0.1, 0.2, 0.16)
-    vwire("Metal1", p_stripes[0], P_BOT + wp - 0.2, VRING_RAIL[0] + 0.1, 0.16)
-
-    # gate: poly stubs to a contact left of the device, Metal1 link across the gap
-    x_gate = x - 0.35
-    box("GatPoly", x_gate - 0.15, wn + 0.18, n_gates[0] + 0.225, wn + 0.48)
-    box("GatPoly", x_gate - 0.15, P_BOT - 0.48, p_gates[0] + 0.225, P_BOT - 0.18)
-    via(x_gate, wn + 0.33, "GatPoly", "Metal1")
-    via(x_gate, P_BAR, "GatPoly", "Metal1")
-    vwire("Metal1", x_gate, wn + 0.25, P_BAR + 0.08, 0.26)
-
-    # drain: Metal2 link across the gap
-    via(n_stripes[1], wn / 2, "Metal1", "Metal2")
-    via(p_stripes[1], P_BOT + 0.5, "Metal1", "Metal2")
-    vwire("Metal2", n_stripes[1], wn / 2 - 0.1, P_BOT + 0.6, 0.2)
-    links[name] = (x_gate, n_stripes[1])
-
-Y_S = 6.0
-Y_T1 = 7.0
-x_n1 = links["s"][0]
-via(x_n1, TRACKS[0], "Metal1", "Metal4")
-via(links["s"][1], Y_S, "Metal2", "Metal3")
-via(links["t1"][0], Y_S, "Metal1", "Metal3")
-via(links["TAPB"][0], Y_S, "Metal1", "Metal3")
-hwire("Metal3", links["s"][1] - 0.1, links["TAPB"][0] + 0.1, Y_S, 0.2)
-via(links["t1"][1], Y_T1, "Metal1", "Metal2")
-hwire("Metal1", links["t1"][1] - 0.1, links["TAP"][0] + 0.1, Y_T1, 0.2)
-
-# ring tracks: every node runs the same length, from stage 1's input to the splitter
+# ring tracks: every node runs the same length, from stage 1's input to the row end
 for y in TRACKS:
-    hwire("Metal4", X_IN - 0.3, x_n1 + 0.3, y, 0.3)
+    hwire("Metal4", X_IN - 0.3, ROW_END, y, 0.3)
 
 # RANGE_S bus over the switch gates
 hwire("Metal2", switch_gates[0][0] - 0.25, switch_gates[-1][-1] + 0.25, N_BAR, 0.26)
 
 # rails with their ties
-row_end = SPLIT_X + 2.5 * len(INVERTERS)
+row_end = ROW_END
 hwire("Metal1", -0.6, row_end, sum(VSS_RAIL) / 2, 1.0)
 hwire("Metal1", -0.6, row_end, sum(VRING_RAIL) / 2, 1.0)
 place(pcell("ptap1", w=f"{row_end + 0.6:.2f}u", l="1u"), -0.6, VSS_RAIL[0])
@@ -217,13 +183,12 @@ place(pcell("ntap1", w=f"{row_end + 0.6:.2f}u", l="1u"), -0.6, VRING_RAIL[0])
 # wells and implants over the device rows
 box("ThickGateOx", -0.7, -0.6, row_end + 0.4, P_TOP + 0.7)
 box("NWell", -0.9, P_BOT - 0.62, row_end + 0.7, VRING_RAIL[1] + 0.3)
-box("pSD", SPLIT_X - 0.2, P_BOT - 0.4, row_end, P_TOP + 0.4)
 
 # ports
 label("Metal1", "VSS", 1.0, sum(VSS_RAIL) / 2)
 label("Metal1", "VRING", 1.0, sum(VRING_RAIL) / 2)
 label("Metal2", "RANGE_S", 0.565, N_BAR)
-label("Metal2", "TAP", links["TAP"][1], 8.0)
-label("Metal2", "TAPB", links["TAPB"][1], 8.0)
+label("Metal4", "TAP", ROW_END - 0.5, TRACKS[0])
+label("Metal4", "TAPB", ROW_END - 0.5, TRACKS[1])
 
 finish(layout, sys.argv)

@@ -204,6 +204,20 @@ def test_spread(tmp_path, freqs, spread_pct, slope_ppm):
         assert values["slope_ppm"] == pytest.approx(slope_ppm, rel=1e-3)
 
 
+@pytest.mark.parametrize("duties", [
+    [0.42, 0.47, 0.5, 0.55, 0.58],
+    [0.58, 0.55, 0.5, 0.47, 0.42],
+])
+def test_spread_duty_extremes(tmp_path, duties):
+    for name, duty in zip(SPREAD_FILES, duties):
+        write_clock(tmp_path / name, steady(1.0, count=12), duty)
+    result = run_cli("spread", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["duty_min_pct"] == pytest.approx(42.0, abs=0.05)
+    assert values["duty_max_pct"] == pytest.approx(58.0, abs=0.05)
+
+
 def test_spread_fails_on_one_missing_temperature(tmp_path):
     for name in SPREAD_FILES[:-1]:
         write_clock(tmp_path / name, steady(1.0, count=12), 0.5)

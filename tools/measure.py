@@ -152,11 +152,15 @@ def frequency(folder):
 
 def spread(folder):
     temps = np.array(list(TEMPERATURES.values()))
-    freqs = np.array([clock(*load(folder / name))["freq_mhz"] for name in TEMPERATURES])
+    results = [clock(*load(folder / name)) for name in TEMPERATURES]
+    freqs = np.array([result["freq_mhz"] for result in results])
+    duties = np.array([result["duty_pct"] for result in results])
     reference = freqs[temps == 27.0][0]
     slope = np.polyfit(temps, freqs, 1)[0]
     return {"spread_pct": np.ptp(freqs) / reference * 100,
-            "slope_ppm": slope / reference * 1e6}
+            "slope_ppm": slope / reference * 1e6,
+            "duty_min_pct": duties.min(),
+            "duty_max_pct": duties.max()}
 
 
 def supply(folder):

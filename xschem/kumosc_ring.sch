@@ -11,26 +11,26 @@ C {iopin.sym} -200 80 0 0 {name=p2 lab=RANGE_S}
 C {iopin.sym} -200 120 0 0 {name=p3 lab=TAP}
 C {iopin.sym} -200 160 0 0 {name=p4 lab=TAPB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=8u l=0.45u}
-C {lab_pin.sym} 120 10 0 0 {name=l1 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 80 40 0 1 {name=l2 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 120 10 0 0 {name=l1 sig_type=std_logic lab=TAPB}
+C {lab_pin.sym} 80 40 0 1 {name=l2 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 120 70 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 40 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {stage 1} 60 -20 0 0 0.25 0.25 {}
 T {sets VRING near 0.59 V at 0.9 uA} 160 20 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=24u l=0.45u}
-C {lab_pin.sym} 120 230 0 0 {name=l5 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 80 200 0 1 {name=l6 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 120 230 0 0 {name=l5 sig_type=std_logic lab=TAPB}
+C {lab_pin.sym} 80 200 0 1 {name=l6 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 120 170 0 0 {name=l7 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 120 200 0 0 {name=l8 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 360 0 0 {name=MNR1 model=sg13_hv_nmos spiceprefix=X ng=3 m=1 w=24u l=0.45u}
-C {lab_pin.sym} 120 330 0 0 {name=l9 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 80 360 0 1 {name=l10 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 120 330 0 0 {name=l9 sig_type=std_logic lab=TAPB}
+C {lab_pin.sym} 80 360 0 1 {name=l10 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 120 390 0 0 {name=l11 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 120 360 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {three times the main fingers} 160 340 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 520 0 0 {name=MPR1 model=sg13_hv_pmos spiceprefix=X ng=3 m=1 w=72u l=0.45u}
-C {lab_pin.sym} 120 550 0 0 {name=l13 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 80 520 0 1 {name=l14 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 120 550 0 0 {name=l13 sig_type=std_logic lab=TAPB}
+C {lab_pin.sym} 80 520 0 1 {name=l14 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 120 490 0 0 {name=l15 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 120 520 0 0 {name=l16 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 680 0 0 {name=MSN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=0.45u}
@@ -43,29 +43,29 @@ C {lab_pin.sym} 120 810 0 0 {name=l21 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 80 840 0 1 {name=l22 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 120 870 0 0 {name=l23 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 120 840 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CN1 model=cap_cmim spiceprefix=X m=1 w=6.4u l=6.4u}
-C {lab_pin.sym} 100 970 0 0 {name=l25 sig_type=std_logic lab=n2}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CN1 model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
+C {lab_pin.sym} 100 970 0 0 {name=l25 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 100 1030 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {sets 1.00 MHz on the extracted ring (the kit's pre-layout estimates make the schematic slower)} 160 980 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 1160 0 0 {name=MN2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=8u l=0.45u}
 C {lab_pin.sym} 120 1130 0 0 {name=l27 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 80 1160 0 1 {name=l28 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 80 1160 0 1 {name=l28 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 120 1190 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1160 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {stage 2} 60 1100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 40 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=24u l=0.45u}
 C {lab_pin.sym} 540 70 0 0 {name=l31 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 500 40 0 1 {name=l32 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 500 40 0 1 {name=l32 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 540 10 0 0 {name=l33 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 540 40 0 0 {name=l34 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MNR2 model=sg13_hv_nmos spiceprefix=X ng=3 m=1 w=24u l=0.45u}
 C {lab_pin.sym} 540 170 0 0 {name=l35 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 500 200 0 1 {name=l36 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 500 200 0 1 {name=l36 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 540 230 0 0 {name=l37 sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 540 200 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 360 0 0 {name=MPR2 model=sg13_hv_pmos spiceprefix=X ng=3 m=1 w=72u l=0.45u}
 C {lab_pin.sym} 540 390 0 0 {name=l39 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 500 360 0 1 {name=l40 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 500 360 0 1 {name=l40 sig_type=std_logic lab=TAPB}
 C {lab_pin.sym} 540 330 0 0 {name=l41 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 540 360 0 0 {name=l42 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=MSN2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=0.45u}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 540 650 0 0 {name=l47 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 500 680 0 1 {name=l48 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 540 710 0 0 {name=l49 sig_type=std_logic lab=sp2}
 C {lab_pin.sym} 540 680 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=CN2 model=cap_cmim spiceprefix=X m=1 w=6.4u l=6.4u}
+C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=CN2 model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
 C {lab_pin.sym} 520 810 0 0 {name=l51 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 520 870 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1000 0 0 {name=MN3 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=8u l=0.45u}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 960 490 0 0 {name=l73 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 920 520 0 1 {name=l74 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 960 550 0 0 {name=l75 sig_type=std_logic lab=sp3}
 C {lab_pin.sym} 960 520 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 940 680 0 0 {name=CN3 model=cap_cmim spiceprefix=X m=1 w=6.4u l=6.4u}
+C {sg13g2_pr/cap_cmim.sym} 940 680 0 0 {name=CN3 model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
 C {lab_pin.sym} 940 650 0 0 {name=l77 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 940 710 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 840 0 0 {name=MN4 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=8u l=0.45u}
@@ -146,27 +146,27 @@ C {lab_pin.sym} 1380 330 0 0 {name=l99 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1340 360 0 1 {name=l100 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 1380 390 0 0 {name=l101 sig_type=std_logic lab=sp4}
 C {lab_pin.sym} 1380 360 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1360 520 0 0 {name=CN4 model=cap_cmim spiceprefix=X m=1 w=6.4u l=6.4u}
+C {sg13g2_pr/cap_cmim.sym} 1360 520 0 0 {name=CN4 model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
 C {lab_pin.sym} 1360 490 0 0 {name=l103 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1360 550 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 680 0 0 {name=MN5 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=8u l=0.45u}
-C {lab_pin.sym} 1380 650 0 0 {name=l105 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1380 650 0 0 {name=l105 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1340 680 0 1 {name=l106 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1380 710 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 680 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {stage 5} 1320 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 840 0 0 {name=MP5 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=24u l=0.45u}
-C {lab_pin.sym} 1380 870 0 0 {name=l109 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1380 870 0 0 {name=l109 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1340 840 0 1 {name=l110 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1380 810 0 0 {name=l111 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1380 840 0 0 {name=l112 sig_type=std_logic lab=VRING}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1000 0 0 {name=MNR5 model=sg13_hv_nmos spiceprefix=X ng=3 m=1 w=24u l=0.45u}
-C {lab_pin.sym} 1380 970 0 0 {name=l113 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1380 970 0 0 {name=l113 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1340 1000 0 1 {name=l114 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1380 1030 0 0 {name=l115 sig_type=std_logic lab=sn5}
 C {lab_pin.sym} 1380 1000 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1160 0 0 {name=MPR5 model=sg13_hv_pmos spiceprefix=X ng=3 m=1 w=72u l=0.45u}
-C {lab_pin.sym} 1380 1190 0 0 {name=l117 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1380 1190 0 0 {name=l117 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1340 1160 0 1 {name=l118 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1380 1130 0 0 {name=l119 sig_type=std_logic lab=sp5}
 C {lab_pin.sym} 1380 1160 0 0 {name=l120 sig_type=std_logic lab=VRING}
@@ -180,52 +180,6 @@ C {lab_pin.sym} 1800 170 0 0 {name=l125 sig_type=std_logic lab=VRING}
 C {lab_pin.sym} 1760 200 0 1 {name=l126 sig_type=std_logic lab=RANGE_S}
 C {lab_pin.sym} 1800 230 0 0 {name=l127 sig_type=std_logic lab=sp5}
 C {lab_pin.sym} 1800 200 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1780 360 0 0 {name=CN5 model=cap_cmim spiceprefix=X m=1 w=6.4u l=6.4u}
-C {lab_pin.sym} 1780 330 0 0 {name=l129 sig_type=std_logic lab=n1}
+C {sg13g2_pr/cap_cmim.sym} 1780 360 0 0 {name=CN5 model=cap_cmim spiceprefix=X m=1 w=7u l=7u}
+C {lab_pin.sym} 1780 330 0 0 {name=l129 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1780 390 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 520 0 0 {name=MSHN model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.45u}
-C {lab_pin.sym} 1800 490 0 0 {name=l131 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1760 520 0 1 {name=l132 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1800 550 0 0 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 520 0 0 {name=l134 sig_type=std_logic lab=VSS}
-T {phase splitter} 1740 460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 680 0 0 {name=MSHP model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=3u l=0.45u}
-C {lab_pin.sym} 1800 710 0 0 {name=l135 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1760 680 0 1 {name=l136 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1800 650 0 0 {name=l137 sig_type=std_logic lab=VRING}
-C {lab_pin.sym} 1800 680 0 0 {name=l138 sig_type=std_logic lab=VRING}
-T {same ratio as the ring, so it trips at the ring's own threshold} 1840 660 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 840 0 0 {name=MTN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1.2u l=0.45u}
-C {lab_pin.sym} 1800 810 0 0 {name=l139 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1760 840 0 1 {name=l140 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1800 870 0 0 {name=l141 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 840 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {a little above MBN1, so TAP's rise keeps pace with TAPB's} 1840 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1000 0 0 {name=MTP1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=3u l=0.45u}
-C {lab_pin.sym} 1800 1030 0 0 {name=l143 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1760 1000 0 1 {name=l144 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1800 970 0 0 {name=l145 sig_type=std_logic lab=VRING}
-C {lab_pin.sym} 1800 1000 0 0 {name=l146 sig_type=std_logic lab=VRING}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 1160 0 0 {name=MTN2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=3u l=0.45u}
-C {lab_pin.sym} 1800 1130 0 0 {name=l147 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1760 1160 0 1 {name=l148 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1800 1190 0 0 {name=l149 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 1160 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {stronger, for the restorer's 20 um gate and wire} 1840 1140 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 40 0 0 {name=MTP2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=7u l=0.45u}
-C {lab_pin.sym} 2220 70 0 0 {name=l151 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 2180 40 0 1 {name=l152 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 2220 10 0 0 {name=l153 sig_type=std_logic lab=VRING}
-C {lab_pin.sym} 2220 40 0 0 {name=l154 sig_type=std_logic lab=VRING}
-T {lighter than 3x, so t1 is not slowed} 2260 20 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MBN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.45u}
-C {lab_pin.sym} 2220 170 0 0 {name=l155 sig_type=std_logic lab=TAPB}
-C {lab_pin.sym} 2180 200 0 1 {name=l156 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2220 230 0 0 {name=l157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 200 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 360 0 0 {name=MBP1 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.45u}
-C {lab_pin.sym} 2220 390 0 0 {name=l159 sig_type=std_logic lab=TAPB}
-C {lab_pin.sym} 2180 360 0 1 {name=l160 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2220 330 0 0 {name=l161 sig_type=std_logic lab=VRING}
-C {lab_pin.sym} 2220 360 0 0 {name=l162 sig_type=std_logic lab=VRING}
-T {one inverter for TAPB, sized so its rise lands with TAP's (1.5u failed at ss_cold, 2.5u gave 43% at tt)} 2260 340 0 0 0.18 0.18 {}
