@@ -3,9 +3,8 @@
 .note Low range: 5 constant and 4 CTAT units. RANGE adds three more groups of each, so the high range carries four times both.
 .note The CTAT master has ten units, so a CTAT unit carries a tenth of the CTAT current.
 # cascode bias stack
-MB1 sg13_hv_pmos VB1 VB1 VDD VDD w=2u l=25u ; unit copy, sets unit VSD equal to the masters
-MB2 sg13_hv_pmos VCAS VCAS VB1 VDD w=4u l=1u ; one cascode unit at the IB_CAS current
-MB3 sg13_hv_nmos VCAS VCAS IB_CAS VSS w=1u l=1u ; keeps IB_CAS above 0.4 V
+MB1 sg13_hv_pmos VB1 VB1 VDD VDD w=2u l=25u ; unit diode, so every output unit sits at the VSD of a master unit
+MB2 sg13_hv_pmos IB_CAS IB_CAS VB1 VDD w=4u l=1u ; one cascode unit at one unit current, the cascodes' own density
 # low range units
 MKL1 sg13_hv_pmos DL VG VDD VDD w=2u l=25u ; 50 um2 each for matching
 MKL2 sg13_hv_pmos DL VG VDD VDD w=2u l=25u
@@ -52,12 +51,12 @@ MIH1 sg13_hv_pmos DIH VG VDD VDD w=2u l=25u
 MIH2 sg13_hv_pmos DIH VG VDD VDD w=2u l=25u
 MIH3 sg13_hv_pmos DIH VG VDD VDD w=2u l=25u
 # output cascodes
-MCL sg13_hv_pmos VRING VCAS DL VDD w=36u l=1u ng=3 ; 4 um of cascode per output unit, in 12 um fingers so the extracted netlist stays small
+MCL sg13_hv_pmos VRING IB_CAS DL VDD w=36u l=1u ng=3 ; 4 um of cascode per output unit, in 12 um fingers so the extracted netlist stays small
 MCH sg13_hv_pmos VRING CGR DH VDD w=108u l=1u ng=9 ; gate switched by RANGE_S
-MCIL sg13_hv_pmos ILIM VCAS DIL VDD w=4u l=1u
+MCIL sg13_hv_pmos ILIM IB_CAS DIL VDD w=4u l=1u
 MCIH sg13_hv_pmos ILIM CGR DIH VDD w=12u l=1u
 # range switches on cascode gates
-MSN sg13_hv_nmos CGR RANGE_S VCAS VSS w=0.5u l=10u ; long, so the crossover current during the ramp stays small
+MSN sg13_hv_nmos CGR RANGE_S IB_CAS VSS w=0.5u l=10u ; long, so the crossover current during the ramp stays small
 MSP sg13_hv_pmos CGR RANGE_S VDD VDD w=0.5u l=10u ; parks the range cascodes off
 CCG cap_cmim CGR VDD w=26u l=26u ; 1.0 pF opens the range cascodes over several us, so the unit gate charge moves VG slowly
 # slow range driver

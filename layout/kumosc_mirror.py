@@ -66,7 +66,7 @@ def label(name, kind, x, y):
 
 
 # upper channel tracks, drawn at the end from the pins collected on them
-TRACKS = ["VRING", "ILIM", "VCAS", "CGR", "RANGE_S", "RANGE_B", "DDP", "NBIAS", "DDN", "RANGE", "IB_CAS"]
+TRACKS = ["VRING", "ILIM", "IB_CAS", "CGR", "RANGE_S", "RANGE_B", "DDP", "NBIAS", "DDN", "RANGE"]
 track_y = {net: 52.6 + 0.8 * index for index, net in enumerate(TRACKS)}
 track_x = {net: [] for net in TRACKS}
 
@@ -181,11 +181,11 @@ def cascode(x, ng, finger_width, source_track, drain_net, gate_net, drop_x):
 
 # The output cascodes use 12 um fingers, because the extracted netlist carries every finger
 # as a device of its own and the whole-circuit runs slow down with the finger count.
-cascode(19.0, 3, 12, "DL", "VRING", "VCAS", 22.0)     # MCL
+cascode(19.0, 3, 12, "DL", "VRING", "IB_CAS", 22.0)     # MCL
 cascode(37.0, 9, 12, "DH", "VRING", "CGR", 43.0)      # MCH
-cascode(81.5, 1, 4, "DIL", "ILIM", "VCAS", 81.65)     # MCIL
+cascode(81.5, 1, 4, "DIL", "ILIM", "IB_CAS", 81.65)     # MCIL
 cascode(85.5, 1, 12, "DIH", "ILIM", "CGR", 85.65)     # MCIH
-cascode(92.5, 1, 4, "VB1", "VCAS", "VCAS", 92.65)     # MB2
+cascode(92.5, 1, 4, "VB1", "IB_CAS", "IB_CAS", 92.65)     # MB2
 rect("nwell", -3.2, -2.2, row_end + 1.2, CASCODE_Y + 13.1)
 
 # lower-channel nets that rise to the upper channel
@@ -227,8 +227,7 @@ def flat(kind, x, w, l, source, gate, drain, short):
 flat("pmosHV", 0.0, 0.5, 10, "VDD", "RANGE_S", "CGR", False)      # MSP
 flat("pmosHV", 13.5, 1.0, 0.5, "VDD", "RANGE", "RANGE_B", True)    # MRP
 flat("pmosHV", 17.5, 1.0, 0.5, "DDP", "RANGE_B", "RANGE_S", True)  # MDP2
-flat("nmosHV", 24.0, 1.0, 1, "IB_CAS", "VCAS", "VCAS", True)       # MB3
-flat("nmosHV", 28.0, 0.5, 10, "VCAS", "RANGE_S", "CGR", False)     # MSN
+flat("nmosHV", 28.0, 0.5, 10, "IB_CAS", "RANGE_S", "CGR", False)   # MSN
 flat("nmosHV", 41.5, 1.0, 0.5, "VSS", "RANGE", "RANGE_B", True)    # MRN
 flat("nmosHV", 45.5, 1.0, 0.5, "DDN", "RANGE_B", "RANGE_S", True)  # MDN2
 flat("nmosHV", 49.5, 2.0, 20, "VSS", "NBIAS", "DDN", False)        # MDN1
