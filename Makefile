@@ -37,9 +37,10 @@ test:
 	python3 -m pytest -q tests
 
 # the oscillator at the typical corner, both ranges
-typical: netlists
-	signoff sim signoff/kumosc.toml frequency --corner tt --samples 0
-	signoff sim signoff/kumosc.toml current --corner tt
+SIGNOFF ?= signoff
+typical: netlists gds
+	$(SIGNOFF) sim signoff/kumosc.toml frequency --corner tt --samples 0
+	$(SIGNOFF) sim signoff/kumosc.toml current --corner tt
 
 # each block's shortest bench at the crossings the sign-off corners leave out (not in CI)
 crossings: netlists gds
