@@ -2,10 +2,12 @@
 
 * Ring node n4 is held low for the operating point only, so the ring starts from one decided
 * state, with TAP (n1) low and TAPB (n2) high, rather than from its balance point, where the
-* restorer's input pair sits undecided and Newton often fails. The restorer's latch is held in
-* the state that follows (Q low, QB high): with the extracted restorer or mirror, gmin and source
-* stepping still failed at some corners and temperatures while the latch was left to Newton.
+* restorer's input pair sits undecided and Newton often fails. The restorer is held in the state
+* that follows (A high, B low, Q low, QB high): with the extracted restorer or mirror, gmin and
+* source stepping still failed at some corners and temperatures while the latch was left to
+* Newton, and with A and B left free the keepers held A low against the input pair.
 .ic v(xdut.xring.n4)=0 v(xdut.xrestorer.q)=0 v(xdut.xrestorer.qb)={vdd}
+.ic v(xdut.xrestorer.a)={vdd} v(xdut.xrestorer.b)=0
 
 * Round junction-drop starting values for the nodes on the kit's poly resistors. From all
 * zeros the first Newton steps drive these resistors' internal nodes far past their

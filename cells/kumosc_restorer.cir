@@ -13,11 +13,14 @@ MXA sg13_hv_pmos A B ya VDD w=1u l=0.45u
 MXB sg13_hv_pmos B A yb VDD w=1u l=0.45u
 
 # input pair
-MT sg13_hv_pmos TAIL pb VDD VDD w=1u l=4u ; half of ILIM
+MTA sg13_hv_pmos TAIL pb VDD VDD w=1u l=4u ; two halves of ILIM, one on each side of the layout
+MTB sg13_hv_pmos TAIL pb VDD VDD w=1u l=4u
 MPA sg13_hv_pmos da TAPB TAIL VDD w=2u l=0.45u ; compares two ring nodes, so both CLK edges come from one crossing
 MPB sg13_hv_pmos db TAP TAIL VDD w=2u l=0.45u
 MDA sg13_hv_nmos da da VSS VSS w=0.3u l=1u
 MDB sg13_hv_nmos db db VSS VSS w=0.3u l=1u
+MKA sg13_hv_nmos da ILIM VSS VSS w=0.3u l=4u ; sinks 0.15 ILIM, so the losing side's diode is pulled off and not left to leak down
+MKB sg13_hv_nmos db ILIM VSS VSS w=0.3u l=4u
 
 # pull-down pair
 MIA sg13_hv_nmos xa da VSS VSS w=4u l=0.45u ; thirty times the winning side's current, several times ILIM

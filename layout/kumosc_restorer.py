@@ -40,6 +40,7 @@ NMOS_SIDE_A = [
     [("MCA", "xa", "ILIM", "A", 4, 0.45, 1)],
     [("MIA", "VSS", "da", "xa", 4, 0.45, 1)],
     [("MDA", "VSS", "da", "da", 0.3, 1, 1)],
+    [("MKA", "VSS", "ILIM", "da", 0.3, 4, 1)],
 ]
 NMOS_SIDE_B = [
     [("MRN1", "resetn", "bb", "r1", 1.5, 0.45, 1), ("MRN2", "r1", "as", "r2", 1.5, 0.45, 1),
@@ -52,6 +53,7 @@ NMOS_SIDE_B = [
     [("MCB", "xb", "ILIM", "B", 4, 0.45, 1)],
     [("MIB", "VSS", "db", "xb", 4, 0.45, 1)],
     [("MDB", "VSS", "db", "db", 0.3, 1, 1)],
+    [("MKB", "VSS", "ILIM", "db", 0.3, 4, 1)],
 ]
 # shared devices, left to right, each unit with its mirror flag
 NMOS_CENTRE = [
@@ -73,6 +75,7 @@ PMOS_SIDE_A = [
     [("MKDAP", "kda", "as", "VDD", 0.6, 0.45, 1)],
     [("MLA", "VDD", "pb", "ya", 1, 4, 1)],
     [("MPA", "TAIL", "TAPB", "da", 2, 0.45, 1)],
+    [("MTA", "VDD", "pb", "TAIL", 1, 4, 1)],
 ]
 PMOS_SIDE_B = [
     [("MRP1", "resetn", "bb", "VDD", 1, 0.45, 1), ("MRP2", "VDD", "as", "resetn", 1, 0.45, 1),
@@ -84,13 +87,13 @@ PMOS_SIDE_B = [
     [("MKDBP", "kdb", "bs", "VDD", 0.6, 0.45, 1)],
     [("MLB", "VDD", "pb", "yb", 1, 4, 1)],
     [("MPB", "TAIL", "TAP", "db", 2, 0.45, 1)],
+    [("MTB", "VDD", "pb", "TAIL", 1, 4, 1)],
 ]
 PMOS_CENTRE = [
     ([("MQP1", "q", "setn", "VDD", 1, 0.45, 1), ("MQP2", "VDD", "qb", "q", 1, 0.45, 1)], False),
     ([("MOP", "VDD", "qd", "CLK", 2, 0.45, 1)], True),
     ([("MPRP", "VDD", "q", "qd", 1, 1, 1)], False),
     ([("MPD", "VDD", "pb", "pb", 1, 4, 1)], True),
-    ([("MT", "VDD", "pb", "TAIL", 1, 4, 1)], False),
     ([("MQBP1", "qb", "resetn", "VDD", 1, 0.45, 1), ("MQBP2", "VDD", "q", "qb", 1, 0.45, 1)],
      True),
 ]
@@ -230,9 +233,10 @@ for dev, x0, mirrored in row_positions(NMOS_SIDE_A, NMOS_SIDE_B, NMOS_CENTRE):
 
 # channel: Metal3 tracks, bottom to top. Nets of the NMOS row alone sit low, nets of the
 # PMOS row alone high. Complements never run on neighbouring tracks, and the static pb
-# separates ab from bb.
+# separates ab from bb. The input pair's slow nodes (da, db, TAIL) sit between ILIM and the
+# taps, away from the latch's full-swing lines: with TAIL beside setn, resetn and bs its
+# kicks delayed the B side's decision, and the duty cycle rose by 5%.
 TRACKS = [
-    ["ILIM"],
     ["xa", "kda", "qd", "kdb", "xb"],
     ["ka", "CLK", "kb"],
     ["as"],
@@ -245,8 +249,9 @@ TRACKS = [
     ["B"],
     ["bs"],
     ["ya", "setn", "resetn", "yb"],
-    ["TAIL"],
+    ["ILIM"],
     ["da", "db"],
+    ["TAIL"],
     ["TAPB", "TAP"],
 ]
 ALL_PMOS = [d for unit in PMOS_SIDE_A + PMOS_SIDE_B + [u for u, _ in PMOS_CENTRE] for d in unit]
@@ -281,12 +286,15 @@ for net, points in pins.items():
             if high - low < 0.72:
                 low, high = (high - 0.72, high) if y > yt else (low, low + 0.72)
             box("Metal2", x - 0.1, low, x + 0.1, high)
-            if landed and x - landed[-1] < 0.45:
-                # verticals of one net this close are joined and share the first one's via
-                box("Metal2", landed[-1] - 0.1, yt - 0.145, x + 0.1, yt + 0.145)
+            if landed and x - landed[-1][0] < 0.45:
+                # verticals of one net this close are joined along their common length, with no
+                # slot between them, and share the first one's via
+                previous, previous_low, previous_high = landed[-1]
+                box("Metal2", previous - 0.1, min(max(low, previous_low), yt - 0.145),
+                    x + 0.1, max(min(high, previous_high), yt + 0.145))
             else:
                 square("Via2", x, yt, 0.095)
-            landed.append(x)
+            landed.append((x, low, high))
         else:
             box("Metal2", x - 0.1, y - 0.37, x + 0.1, y + 0.37)
             square("Via2", x, y, 0.095)
