@@ -35,6 +35,9 @@ if unregulated > 0
   echo "ERROR: operating point is not regulated"
 end
 
+* every MOS at the operating point, for the OTA margins that the post script reads
+show n : vds vdss
+
 * one AC run per injection
 alter @vprobe1[acmag] = 1
 ac dec 20 1 100meg

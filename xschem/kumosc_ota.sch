@@ -35,14 +35,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 550 0 0 {name=MP1 model=sg13_hv_pmos spicepre
 C {lab_pin.sym} 120 580 0 0 {name=l13 sig_type=std_logic lab=X}
 C {lab_pin.sym} 80 550 0 1 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 120 520 0 0 {name=l15 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 120 550 0 0 {name=l16 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 120 550 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {input pair} 60 490 0 0 0.25 0.25 {}
-T {50 um2 for offset} 160 530 0 0 0.18 0.18 {}
+T {50 um2 for offset. The bulk on VDD lifts TAIL by about 0.5 V, which keeps the pair saturated with 0.125 V at its inputs} 160 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 710 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=4u l=12.5u}
 C {lab_pin.sym} 120 740 0 0 {name=l17 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 710 0 1 {name=l18 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 120 680 0 0 {name=l19 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 120 710 0 0 {name=l20 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 120 710 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 870 0 0 {name=MN1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=2u l=25u}
 C {lab_pin.sym} 120 840 0 0 {name=l21 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 870 0 1 {name=l22 sig_type=std_logic lab=Y}
@@ -71,11 +71,11 @@ C {lab_pin.sym} 540 260 0 0 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 230 0 1 {name=l38 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 540 200 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 230 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 520 390 0 0 {name=RZ model=rppd spiceprefix=X b=0 m=1 body=VSS w=0.5u l=3200u}
+C {sg13g2_pr/rppd.sym} 520 390 0 0 {name=RZ model=rppd spiceprefix=X b=0 m=1 body=VSS w=0.5u l=3000u}
 C {lab_pin.sym} 520 360 0 0 {name=l41 sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 420 0 0 {name=l42 sig_type=std_logic lab=Z}
 T {Miller compensation} 480 330 0 0 0.25 0.25 {}
-T {above 1/gm2, puts the zero in the left half plane} 580 370 0 0 0.18 0.18 {}
+T {above 1/gm2, puts the zero in the left half plane. A longer one costs the CTAT loop its gain margin} 580 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 550 0 0 {name=CC model=cap_cmim spiceprefix=X m=1 w=31u l=31u}
 C {lab_pin.sym} 520 520 0 0 {name=l43 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 520 580 0 0 {name=l44 sig_type=std_logic lab=OUT}
