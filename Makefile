@@ -18,7 +18,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(basename $(notdir $(wildcard layout/kumosc_*.py)))
 gds: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/kit.py
+build/gds/%.gds: layout/%.py layout/kit.py cells/%.cir
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 

@@ -16,5 +16,5 @@ MN3 sg13_hv_nmos OUT X VSS VSS w=4u l=25u ng=2 ; twice the load density, no syst
 MP3 sg13_hv_pmos OUT IBIAS VDD VDD w=2u l=25u
 MP4 sg13_hv_pmos OUT IBIAS VDD VDD w=2u l=25u
 # Miller compensation
-RZ rppd X Z w=0.5u l=3000u b=0 body=VSS ; above 1/gm2, puts the zero in the left half plane. A longer one costs the CTAT loop its gain margin
+RZ rppd X Z w=0.5u l=3200u b=0 body=VSS ; above 1/gm2, puts the zero in the left half plane
 CC cap_cmim Z OUT w=31u l=31u ; about 1.4 pF

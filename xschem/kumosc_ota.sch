@@ -71,11 +71,11 @@ C {lab_pin.sym} 540 260 0 0 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 500 230 0 1 {name=l38 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 540 200 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 230 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 520 390 0 0 {name=RZ model=rppd spiceprefix=X b=0 m=1 body=VSS w=0.5u l=3000u}
+C {sg13g2_pr/rppd.sym} 520 390 0 0 {name=RZ model=rppd spiceprefix=X b=0 m=1 body=VSS w=0.5u l=3200u}
 C {lab_pin.sym} 520 360 0 0 {name=l41 sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 420 0 0 {name=l42 sig_type=std_logic lab=Z}
 T {Miller compensation} 480 330 0 0 0.25 0.25 {}
-T {above 1/gm2, puts the zero in the left half plane. A longer one costs the CTAT loop its gain margin} 580 370 0 0 0.18 0.18 {}
+T {above 1/gm2, puts the zero in the left half plane} 580 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 550 0 0 {name=CC model=cap_cmim spiceprefix=X m=1 w=31u l=31u}
 C {lab_pin.sym} 520 520 0 0 {name=l43 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 520 580 0 0 {name=l44 sig_type=std_logic lab=OUT}
