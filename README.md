@@ -121,7 +121,7 @@ was redrawn with fewer fingers: the whole sign-off started at 16:45 UTC for ten 
 
 | Cell | Source | Contents | Layout |
 |---|---|---|---|
-| kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | not drawn |
+| kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | `layout/kumosc_ota.py`, 120.0 by 71.2 um |
 | kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | not drawn |
 | kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | not drawn |
 | kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 157.3 by 72.0 um |
@@ -140,29 +140,31 @@ size beside the device. `tools/cir2sch.py` types it out as the xschem schematic 
 Each drawn block is one KLayout script in `layout/` that places the kit's PCells one at a
 time and draws the wires as plain shapes. `make gds` writes the GDS to `build/gds/`. Each
 drawn block has a sign-off configuration of kind analog of its own
-(`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
-with the kit's DRC, an LVS match and one row from a short bench of that block alone.
+(`signoff/kumosc_ota.toml`, `signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`,
+`signoff/kumosc_restorer.toml`) with the kit's DRC, an LVS match and one row from a short bench of that block alone.
 
 | Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 18:36 UTC) |
 |---|---|---|
 | mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.468 V at ff_hot (0.4 to 0.8 V) |
 | restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.65% at ff_hot (40 to 60%) |
+| OTA | input pair in 2u/12.5u fingers in the order MP1 MP2 MP2 MP1 and loads in 1u/25u fingers in the order MN1 MN2 MN2 MN1, each about one centroid with a dummy at each end, bias and tail units beside the pair, RZ in 50 strips of 64 um in series, CC over the PMOS row | open-loop DC gain at the CTAT loop's bias and levels, 121.2 dB at ff_hot (at least 80 dB), from a `signoff run` at 22:20 UTC, not the fresh-clone run |
 
 The ring's configuration also carries a planted drawing slip (the range fingers' NMOS drains
 left off their strap), which its LVS catches. `tools/rules.py` measures two of the kit's rules
 on every drawn block, as a bench of the whole-circuit configuration: LU.b (every N+ Activ
 outside an n-well within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f,
-Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
+Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_ota.png`, `doc/layout_mirror.png`,
 `doc/layout_ring.png` and `doc/layout_restorer.png`.
 
-The whole-circuit benches simulate the extracted mirror, ring and restorer. The ring's node
+The whole-circuit benches simulate the extracted OTA, mirror, ring and restorer. The ring's node
 capacitors are sized on its extracted devices, so its schematic, which carries the kit's
 pre-layout estimates, runs about 13% slower than the drawn ring (0.942 against 1.079 MHz on
 the ring's own bench at tt, `signoff sim` runs at 17:28 and 19:01 UTC; Design failures,
 Whole circuit with the extracted ring). Magic extracts every finger as a device of its own, so the
 ring and the mirror's cascodes are drawn with few, long fingers to keep the whole sign-off
-within its CPU budget (Design failures, CPU time with the extracted ring). The bias blocks
+within its CPU budget (Design failures, CPU time with the extracted ring). The OTA draws RZ
+and CC at the sizes in its device list, so a change there reaches the layout. iconst, ctat
 and the top-level wiring are not drawn yet, and their wires are estimated in
 `cells/kumosc_wires.spice`.
 
