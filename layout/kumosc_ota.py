@@ -1,5 +1,4 @@
-# kumosc_ota layout: PMOS units and the input pair in one n-well, NMOS loads and second stage
-# above the channel, RZ as unit strips to the right, CC over the PMOS row
+# kumosc_ota layout, placed from the kit's PCells: PMOS row, channel, NMOS row, RZ to the right
 import re
 import sys
 from pathlib import Path
