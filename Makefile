@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 SCHEMATICS := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all schematics netlists gds test typical crossings clean
+.PHONY: all schematics netlists gds pex test typical crossings clean
 
 all: netlists
 
@@ -21,6 +21,17 @@ gds: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# signoff writes Magic's npn13G2 with nx alone, so the self-heating that the schematics switch
+# off would be on in the extracted iconst, and its zero-current dummies stop the operating point.
+# Both configurations simulate Magic's netlist with selft=0 put back and the shorted dummies
+# left out (tools/pex.py).
+pex: build/pex/kumosc_iconst.spice
+
+build/pex/kumosc_iconst.spice: build/gds/kumosc_iconst.gds build/schematic/kumosc_iconst.spice tools/pex.py
+	signoff extract signoff/kumosc_iconst.toml -D iconst_netlist= --to build/pex/magic \
+	  --out build/signoff/pex kumosc_iconst
+	python3 tools/pex.py build/pex/magic/kumosc_iconst.spice $@
 
 xschem/%.sch xschem/%.sym: cells/%.cir tools/cir2sch.py
 	python3 tools/cir2sch.py $< xschem

@@ -87,11 +87,15 @@ def connect(net, x, y, upper):
 
 # floor plan
 RES_PITCH = 0.9
-RES_LENGTH = 150.0
-ARRAY_TOP = RES_LENGTH + 0.45
-RAIL_Y = ARRAY_TOP + 5.0          # substrate tie between the arrays and the NMOS row
+RES_LENGTH = 300.0
+RES_END = RES_LENGTH + 0.45       # right end of the strips' heads
+RES_TOP = 56.3                     # upper edge of the last strip
+RAIL_Y = RES_TOP + 3.5            # substrate tie between the strips and the rows above
 NMOS_TOP = RAIL_Y + 45.0          # channel-side edge of every NMOS device
-CHANNEL_Y = NMOS_TOP + 4.0        # lowest track
+NPN_Y0 = RAIL_Y + 6.0             # lowest row of the npn13G2 array
+NPN_PITCH_Y = 7.6
+NPN_TOP = NPN_Y0 + 7 * NPN_PITCH_Y + 4.5
+CHANNEL_Y = max(NMOS_TOP, NPN_TOP + 1.1) + 3.0
 TRACKS = ["VSS", "VOTA", "VG", "NB", "IB_OTA1", "IB_OTA2", "IB_CTAT", "IB_CAS", "SC", "SU", "VCI",
           "VA", "QB", "VB", "DA", "DB", "K1", "VDD"]
 TRACK_PITCH = 0.8
@@ -100,132 +104,94 @@ PMOS_BOTTOM = track_y["VDD"] + 3.5
 
 # rppd strips
 # R2a and R2b are interleaved unit by unit, each half a mirror image of the other, with R1's
-# six units in the middle, so all three share one centroid. Units of 150 um make R1 (900 um)
-# six units and R2a and R2b (8400 um) 56 units each.
-half = [kind for _ in range(28) for kind in ("A", "B")]
-STRIPS = ["D", "D"] + half + ["R"] * 6 + half[::-1] + ["D", "D"]
-lane = {"A": (ARRAY_TOP + 0.9, -1.35), "B": (ARRAY_TOP + 1.7, -2.15)}
-strip_x = [index * RES_PITCH for index in range(len(STRIPS))]
-for x in strip_x:
-    place(pcell("rppd", w="0.5u", l=f"{RES_LENGTH:g}u", b=0), x, 0.0)
+# three units in the middle, so all three share one centroid. 300 um is the longest unit that
+# divides both values (R1 900 um, R2a and R2b 8400 um each); every unit is a device of its own
+# in the extracted netlist, which the whole-circuit benches simulate. The strips run along x,
+# and the code below draws them in strip coordinates: across (a) and along (b).
+half = [kind for _ in range(14) for kind in ("A", "B")]
+STRIPS = ["D", "D"] + half + ["R"] * 3 + half[::-1] + ["D", "D"]
+strip_a = [index * RES_PITCH for index in range(len(STRIPS))]
+assert abs(strip_a[-1] + 0.5 - RES_TOP) < 1e-6
+lane = {"A": (RES_END + 0.9, -1.35), "B": (RES_END + 1.7, -2.15)}
+RIGHT_TIE = RES_END + 7.5
+LEFT_TIE = -4.0
+
+
+def strip_rect(name, a1, b1, a2, b2):
+    rect(name, b1, a1, b2, a2)
+
+
+def strip_via1(a, b):
+    via1(b, a)
+
+
+for a in strip_a:
+    top.insert(pya.DCellInstArray(pcell("rppd", w="0.5u", l=f"{RES_LENGTH:g}u", b=0).cell_index(),
+                                  pya.DTrans(pya.DTrans.M45, pya.DVector(0, a))))
 # one implant and one extraction block over all strips, to fill the gaps between heads
-rect("psd", -0.18, -0.61, strip_x[-1] + 0.68, RES_LENGTH + 0.61)
-rect("extblock", -0.2, -0.61, strip_x[-1] + 0.7, RES_LENGTH + 0.61)
+strip_rect("psd", -0.18, -0.61, RES_TOP + 0.18, RES_LENGTH + 0.61)
+strip_rect("extblock", -0.2, -0.61, RES_TOP + 0.2, RES_LENGTH + 0.61)
 
 
-def head(index, upper):
-    return strip_x[index] + 0.25, (RES_LENGTH + 0.28) if upper else -0.28
+def head(index, right):
+    return strip_a[index] + 0.25, (RES_LENGTH + 0.28) if right else -0.28
 
 
-def join(first, second, kind, upper):
-    """Series join of two unit strips of one resistor at their top or bottom heads."""
+def join(first, second, kind, right):
+    """Series join of two unit strips of one resistor at their right or left heads."""
     if kind == "R":
-        (x1, y), (x2, _) = head(first, upper), head(second, upper)
-        rect("m1", x1, y - 0.15, x2, y + 0.15)
+        (a1, b), (a2, _) = head(first, right), head(second, right)
+        strip_rect("m1", a1, b - 0.15, a2, b + 0.15)
         return
-    y_lane = lane[kind][0] if upper else lane[kind][1]
+    b_lane = lane[kind][0] if right else lane[kind][1]
     for index in (first, second):
-        x, y = head(index, upper)
+        a, b = head(index, right)
         if kind == "A":
-            via1(x, y)
-            rect("m2", x - 0.1, min(y, y_lane) - 0.1, x + 0.1, max(y, y_lane) + 0.1)
+            strip_via1(a, b)
+            strip_rect("m2", a - 0.1, min(b, b_lane) - 0.1, a + 0.1, max(b, b_lane) + 0.1)
         else:
-            rect("m1", x - 0.1, min(y, y_lane) - 0.1, x + 0.1, max(y, y_lane) + 0.1)
-            via1(x, y_lane)
-    rect("m2", head(first, upper)[0] - 0.1, y_lane - 0.1, head(second, upper)[0] + 0.1, y_lane + 0.1)
+            strip_rect("m1", a - 0.1, min(b, b_lane) - 0.1, a + 0.1, max(b, b_lane) + 0.1)
+            strip_via1(a, b_lane)
+    strip_rect("m2", head(first, right)[0] - 0.1, b_lane - 0.1, head(second, right)[0] + 0.1, b_lane + 0.1)
 
 
+# Each resistor starts at a right head. One with an odd number of units ends at a left head.
 ends = {}
 for kind in "ABR":
     order = [index for index, k in enumerate(STRIPS) if k == kind]
     for count, (first, second) in enumerate(zip(order, order[1:])):
-        join(first, second, kind, upper=count % 2 == 1)
-    ends[kind] = (order[0], order[-1])
+        join(first, second, kind, right=count % 2 == 1)
+    ends[kind] = ((order[0], True), (order[-1], len(order) % 2 == 0))
 
-# resistor terminals: R2a from VSS to VA, R2b from VSS to VB, R1 from VB to QB
+# resistor terminals: R2a from VSS to VA, R2b from VSS to VB, R1 from VB to QB. Each signal
+# rises on Metal4 from a stack of its own beyond the lanes.
 TERMINALS = {ends["A"][0]: "VSS", ends["A"][1]: "VA", ends["B"][0]: "VSS", ends["B"][1]: "VB",
              ends["R"][0]: "VB", ends["R"][1]: "QB"}
-for step, (index, net) in enumerate(sorted(TERMINALS.items())):
-    x, y = head(index, True)
+stacks = {True: RES_END + 2.8, False: -2.8}
+for (index, right), net in sorted(TERMINALS.items()):
+    a, b = head(index, right)
     if net == "VSS":
-        rect("m1", x - 0.15, y, x + 0.15, RAIL_Y)
+        strip_rect("m1", a - 0.15, b, a + 0.15, RIGHT_TIE if right else LEFT_TIE)
         continue
-    y_stack = ARRAY_TOP + 2.8 + (step % 2) * 1.0
-    rect("m1", x - 0.1, y, x + 0.1, y_stack)
-    to_m4(x, y_stack)
-    pin(net, x, y_stack, "m4")
+    b_stack = stacks[right]
+    stacks[right] += 0.9 if right else -0.9
+    strip_rect("m1", a - 0.1, min(b, b_stack), a + 0.1, max(b, b_stack))
+    to_m4(b_stack, a)
+    pin(net, b_stack, a, "m4")
+assert stacks[True] - 0.9 < RIGHT_TIE - 1.5 and stacks[False] + 0.9 > LEFT_TIE + 0.6
 for index, kind in enumerate(STRIPS):
     if kind == "D":
-        for upper in (True, False):
-            x, y = head(index, upper)
-            rect("m1", x - 0.15, y, x + 0.15, RAIL_Y if upper else -4.0)
+        for right in (True, False):
+            a, b = head(index, right)
+            strip_rect("m1", a - 0.15, b, a + 0.15, RIGHT_TIE if right else LEFT_TIE)
 
-# substrate ties above and below the strips, joined on the left
-RES_LEFT, RES_RIGHT = -3.0, strip_x[-1] + 3.0
-place(pcell("ptap1", w=f"{RES_RIGHT - RES_LEFT:.2f}u", l="1u"), RES_LEFT, -4.5)
-rect("m1", RES_LEFT, -4.5, RES_LEFT + 1.0, RAIL_Y + 0.5)
+# substrate ties at both ends of the strips and the rail above them
+for b in (LEFT_TIE, RIGHT_TIE):
+    place(pcell("ptap1", w="1u", l=f"{RES_TOP + 4.0:.2f}u"), b - 0.5, -2.5)
+    rect("m1", b - 0.3, -2.5, b + 0.3, RAIL_Y)
+BLOCK_LEFT, BLOCK_RIGHT = LEFT_TIE - 0.5, RIGHT_TIE + 0.5
+place(pcell("ptap1", w=f"{BLOCK_RIGHT - BLOCK_LEFT:.2f}u", l="1u"), BLOCK_LEFT, RAIL_Y - 0.5)
 
-# npn13G2 array
-# A 6 by 6 common centroid with Q1's four units in the middle and a ring of dummies around
-# it. Collector and base of each unit are joined on Metal1 at its left, and the emitters of a
-# row share a Metal2 bar on VSS.
-NPN_PITCH_X = 7.2
-NPN_PITCH_Y = 7.6
-NPN_X0 = RES_RIGHT + 8.0
-NPN_Y0 = ARRAY_TOP - 8 * NPN_PITCH_Y + 3.0
-npn = pcell("npn13G2", Nx=1)
-npn_cells = {}
-for row in range(8):
-    for column in range(8):
-        cx, cy = NPN_X0 + column * NPN_PITCH_X, NPN_Y0 + row * NPN_PITCH_Y
-        place(npn, cx, cy)
-        inner = 1 <= row <= 6 and 1 <= column <= 6
-        net = "VSS"
-        if inner:
-            net = "VA" if row in (3, 4) and column in (3, 4) else "QB"
-        npn_cells[(row, column)] = (cx, cy, net)
-        rect("m1", cx - 1.5, cy - 1.26, cx - 1.1, cy + 2.3)
-        rect("m1", cx - 1.5, cy + 1.01, cx - 0.9, cy + 1.25)
-        rect("m1", cx - 1.5, cy - 1.26, cx - 0.9, cy - 1.02)
-        if net == "VSS":
-            rect("m1", cx - 1.5, cy - 0.15, cx, cy + 0.15)
-            continue
-        via1(cx - 1.3, cy + 2.1)
-        column_x = cx - 2.3 if net == "VA" else cx + 1.6
-        rect("m2", min(column_x, cx - 1.3) - 0.145, cy + 2.0, max(column_x, cx - 1.3) + 0.145, cy + 2.2)
-        via2(column_x, cy + 2.1)
-    rect("m2", NPN_X0 - 4.8, NPN_Y0 + row * NPN_PITCH_Y - 0.5,
-         NPN_X0 + 7 * NPN_PITCH_X + 4.8, NPN_Y0 + row * NPN_PITCH_Y + 0.5)
-NPN_TOP = NPN_Y0 + 7 * NPN_PITCH_Y + 4.5
-for column in range(1, 7):
-    cx = NPN_X0 + column * NPN_PITCH_X
-    bottom = min(cy for (r, c), (x, cy, net) in npn_cells.items() if c == column and net == "QB")
-    rect("m3", cx + 1.5, bottom + 2.0, cx + 1.7, NPN_TOP + 1.1)
-    if column in (3, 4):
-        bottom = NPN_Y0 + 3 * NPN_PITCH_Y
-        rect("m3", cx - 2.4, bottom + 2.0, cx - 2.2, NPN_TOP + 0.1)
-        via3(cx - 2.3, NPN_TOP)
-rect("m4", NPN_X0 + 3 * NPN_PITCH_X - 2.4, NPN_TOP - 0.1, NPN_X0 + 4 * NPN_PITCH_X - 2.2, NPN_TOP + 0.1)
-rect("m3", NPN_X0 + NPN_PITCH_X + 1.5, NPN_TOP + 0.9, NPN_X0 + 6 * NPN_PITCH_X + 1.7, NPN_TOP + 1.1)
-va_x = NPN_X0 + 3.5 * NPN_PITCH_X - 2.3
-pin("VA", va_x, NPN_TOP, "m4")
-qb_x = NPN_X0 + 2 * NPN_PITCH_X + 1.6
-via3(qb_x, NPN_TOP + 1.0)
-pin("QB", qb_x, NPN_TOP + 1.0, "m4")
-
-# emitter bars and substrate ring of the array
-NPN_LEFT, NPN_RIGHT = NPN_X0 - 5.0, NPN_X0 + 7 * NPN_PITCH_X + 5.0
-NPN_BOTTOM = NPN_Y0 - 5.0
-for x in (NPN_LEFT, NPN_RIGHT - 1.0):
-    place(pcell("ptap1", w="1u", l=f"{RAIL_Y - 1.0 - NPN_BOTTOM - 1.4:.2f}u"), x, NPN_BOTTOM + 1.4)
-    rect("m1", x + 0.2, NPN_BOTTOM + 0.5, x + 0.8, RAIL_Y)
-    for row in range(8):
-        via1(x + 0.5, NPN_Y0 + row * NPN_PITCH_Y)
-place(pcell("ptap1", w=f"{NPN_RIGHT - NPN_LEFT:.2f}u", l="1u"), NPN_LEFT, NPN_BOTTOM)
-BLOCK_RIGHT = NPN_RIGHT
-
-# substrate rail between the arrays and the NMOS row
-place(pcell("ptap1", w=f"{BLOCK_RIGHT - RES_LEFT:.2f}u", l="1u"), RES_LEFT, RAIL_Y - 0.5)
 
 
 # MOS devices
@@ -330,7 +296,7 @@ for name, w, l, drain, gate, source in NMOS:
     standing("nmosHV", x + left, w, l, drain, gate, source, False, RAIL_Y)
     x += left + w + 1.0
 MS2_X = x + 1.0
-ms2_right = flat("nmosHV", MS2_X, 80, 1, 8, "SU", "VA", "VSS", False, RAIL_Y)
+ms2_right = flat("nmosHV", MS2_X, 80, 1, 2, "SU", "VA", "VSS", False, RAIL_Y)
 NMOS_RIGHT = ms2_right + 2.0
 rect("tgo", -0.5, RAIL_Y - 0.8, NMOS_RIGHT + 0.5, NMOS_TOP + 0.6)
 # ties on the channel side and at both ends, joined to the rail
@@ -340,6 +306,59 @@ for x in (0.0, NMOS_RIGHT - 1.0):
     rect("m1", x + 0.2, RAIL_Y, x + 0.8, NMOS_TOP + 1.5)
 via1(NMOS_RIGHT - 0.5, NMOS_TOP + 1.5)
 pin("VSS", NMOS_RIGHT - 0.5, NMOS_TOP + 1.5)
+
+# npn13G2 array
+# A 6 by 6 common centroid with Q1's four units in the middle and a ring of dummies around
+# it. Collector and base of each unit are joined on Metal1 at its left, and the emitters of a
+# row share a Metal2 bar on VSS.
+NPN_PITCH_X = 7.2
+NPN_X0 = NMOS_RIGHT + 9.0
+npn = pcell("npn13G2", Nx=1)
+npn_cells = {}
+for row in range(8):
+    for column in range(8):
+        cx, cy = NPN_X0 + column * NPN_PITCH_X, NPN_Y0 + row * NPN_PITCH_Y
+        place(npn, cx, cy)
+        inner = 1 <= row <= 6 and 1 <= column <= 6
+        net = "VSS"
+        if inner:
+            net = "VA" if row in (3, 4) and column in (3, 4) else "QB"
+        npn_cells[(row, column)] = (cx, cy, net)
+        rect("m1", cx - 1.5, cy - 1.26, cx - 1.1, cy + 2.3)
+        rect("m1", cx - 1.5, cy + 1.01, cx - 0.9, cy + 1.25)
+        rect("m1", cx - 1.5, cy - 1.26, cx - 0.9, cy - 1.02)
+        if net == "VSS":
+            rect("m1", cx - 1.5, cy - 0.15, cx, cy + 0.15)
+            continue
+        via1(cx - 1.3, cy + 2.1)
+        column_x = cx - 2.3 if net == "VA" else cx + 1.6
+        rect("m2", min(column_x, cx - 1.3) - 0.145, cy + 2.0, max(column_x, cx - 1.3) + 0.145, cy + 2.2)
+        via2(column_x, cy + 2.1)
+    rect("m2", NPN_X0 - 4.8, NPN_Y0 + row * NPN_PITCH_Y - 0.5,
+         NPN_X0 + 7 * NPN_PITCH_X + 4.8, NPN_Y0 + row * NPN_PITCH_Y + 0.5)
+for column in range(1, 7):
+    cx = NPN_X0 + column * NPN_PITCH_X
+    bottom = min(cy for (r, c), (x, cy, net) in npn_cells.items() if c == column and net == "QB")
+    rect("m3", cx + 1.5, bottom + 2.0, cx + 1.7, NPN_TOP + 1.1)
+    if column in (3, 4):
+        bottom = NPN_Y0 + 3 * NPN_PITCH_Y
+        rect("m3", cx - 2.4, bottom + 2.0, cx - 2.2, NPN_TOP + 0.1)
+        via3(cx - 2.3, NPN_TOP)
+rect("m4", NPN_X0 + 3 * NPN_PITCH_X - 2.4, NPN_TOP - 0.1, NPN_X0 + 4 * NPN_PITCH_X - 2.2, NPN_TOP + 0.1)
+rect("m3", NPN_X0 + NPN_PITCH_X + 1.5, NPN_TOP + 0.9, NPN_X0 + 6 * NPN_PITCH_X + 1.7, NPN_TOP + 1.1)
+va_x = NPN_X0 + 3.5 * NPN_PITCH_X - 2.3
+pin("VA", va_x, NPN_TOP, "m4")
+qb_x = NPN_X0 + 2 * NPN_PITCH_X + 1.6
+via3(qb_x, NPN_TOP + 1.0)
+pin("QB", qb_x, NPN_TOP + 1.0, "m4")
+
+# emitter bars and substrate ties at both sides of the array
+NPN_LEFT, NPN_RIGHT = NPN_X0 - 5.0, NPN_X0 + 7 * NPN_PITCH_X + 5.0
+for x in (NPN_LEFT, NPN_RIGHT - 1.0):
+    place(pcell("ptap1", w="1u", l=f"{NPN_TOP - RAIL_Y - 2.4:.2f}u"), x, RAIL_Y + 1.4)
+    rect("m1", x + 0.2, RAIL_Y, x + 0.8, NPN_TOP - 1.0)
+    for row in range(8):
+        via1(x + 0.5, NPN_Y0 + row * NPN_PITCH_Y)
 
 # PMOS unit row
 # Every slot is one 2u/25u unit (2.1u for node A's branch). The branch pairs sit about the
@@ -360,8 +379,8 @@ for index, kind in enumerate(ROW):
 x = 1.0 + len(ROW) * UNIT_PITCH + 1.5
 
 # branch cascodes and the cascode bias, flat
-x = flat("pmosHV", x + 0.9, 8, 1, 2, "VA", "VCI", "DA", True, VDD_RAIL) + 1.5
-x = flat("pmosHV", x + 0.9, 8, 1, 2, "VB", "VCI", "DB", True, VDD_RAIL) + 1.5
+x = flat("pmosHV", x + 0.9, 8, 1, 1, "VA", "VCI", "DA", True, VDD_RAIL) + 1.5
+x = flat("pmosHV", x + 0.9, 8, 1, 1, "VB", "VCI", "DB", True, VDD_RAIL) + 1.5
 x = flat("pmosHV", x + 0.9, 4, 1, 1, "VCI", "VCI", "K1", True, VDD_RAIL) + 1.5
 CASCODE_RIGHT = x
 
