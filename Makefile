@@ -53,7 +53,7 @@ typical: netlists
 	signoff sim signoff/kumosc.toml current --corner tt
 
 # each block's shortest bench at the crossings the sign-off corners leave out (not in CI)
-crossings: netlists gds
+crossings: netlists gds pex
 	signoff run signoff/crossings/kumosc_crossings.toml | tee build/crossings.log
 
 clean:

@@ -1,4 +1,4 @@
-# kumosc_iconst layout: npn13G2 array and rppd strips below, NMOS row, channel, PMOS row and start-up chain above
+# kumosc_iconst layout: rppd units at the bottom, NMOS row and npn13G2 array, channel, PMOS row and start-up chain
 import sys
 
 from kit import finish, new_layout, pya
@@ -193,7 +193,6 @@ BLOCK_LEFT, BLOCK_RIGHT = LEFT_TIE - 0.5, RIGHT_TIE + 0.5
 place(pcell("ptap1", w=f"{BLOCK_RIGHT - BLOCK_LEFT:.2f}u", l="1u"), BLOCK_LEFT, RAIL_Y - 0.5)
 
 
-
 # MOS devices
 # A standing device has its channel along y, so its two strips run along x: the strip at the
 # channel side is the drain, the far one the source, and the gate tab sits at the right.
@@ -215,8 +214,8 @@ def standing(kind, x, w, l, drain, gate, source, upper, rail_y):
     poly_contact(gate_x, gate_y)
     drain_x = min(x + w / 2, gate_x - 0.7)
     source_x = drain_x - 0.7
-    rail = {"VDD": rail_y, "VSS": rail_y}
-    if drain in rail and gate in rail and source in rail:
+    rails = ("VDD", "VSS")
+    if drain in rails and gate in rails and source in rails:
         # dummy: everything on the rail
         rect("m1", x + w / 2 - 0.15, near, x + w / 2 + 0.15, rail_y)
         rect("m1", x + w - 0.2, gate_y, gate_x + 0.13, rail_y)
@@ -225,7 +224,7 @@ def standing(kind, x, w, l, drain, gate, source, upper, rail_y):
         rect("m1", drain_x - 0.105, near - 0.08, x + 0.2, near + 0.08)
     connect(drain, drain_x, near, upper)
     connect(gate, gate_x, gate_y, upper)
-    if source in rail:
+    if source in rails:
         rect("m1", x + w / 2 - 0.15, far, x + w / 2 + 0.15, rail_y)
     else:
         rect("m1", source_x - 0.105, far - 0.08, x + 0.2, far + 0.08)
@@ -292,7 +291,7 @@ for name, w, l, drain, gate, source in NMOS:
         rect("m1", x + 0.2, RAIL_Y, x + 0.8, NMOS_TOP + 1.5)
         x += 2.2
         continue
-    left = 1.6 if source not in ("VSS",) else 0.9
+    left = 0.9 if source == "VSS" else 1.6
     standing("nmosHV", x + left, w, l, drain, gate, source, False, RAIL_Y)
     x += left + w + 1.0
 MS2_X = x + 1.0
@@ -390,19 +389,14 @@ CASCODE_RIGHT = x
 CHAIN_X = CASCODE_RIGHT + 4.0
 CHAIN_PITCH = 3.0
 CHAIN_Y = PMOS_BOTTOM + 1.0
-CHAIN_NETS = ["VDD", "S1", "S2", "S3", "S4", "S5", "SU"]
 chain_end = CHAIN_X + 100.53
 for k in range(6):
     y = CHAIN_Y + (5 - k) * CHAIN_PITCH
     place(pcell("pmosHV", w="0.3u", l="100u", ng=1), CHAIN_X, y)
     rect("poly", CHAIN_X + 49.8, y + 0.4, CHAIN_X + 50.2, y + 0.8)
     poly_contact(CHAIN_X + 50.0, y + 0.85)
-    # MS1's source is the left strip of the top row; the joints alternate right and left
-    left_strip, right_strip = CHAIN_X + 0.15, CHAIN_X + 100.53
-    if k % 2 == 0:
-        joint_x = right_strip
-    else:
-        joint_x = left_strip
+    # MS1's source is the left strip of the top row, and the joints alternate right and left
+    joint_x = chain_end if k % 2 == 0 else CHAIN_X + 0.15
     if k < 5:
         rect("m1", joint_x - 0.1, y - CHAIN_PITCH, joint_x + 0.1, y + 0.3)
 rect("m1", CHAIN_X + 49.87, CHAIN_Y - 1.2, CHAIN_X + 50.13, CHAIN_Y + 5 * CHAIN_PITCH + 1.0)

@@ -122,7 +122,7 @@ was redrawn with fewer fingers: the whole sign-off started at 16:45 UTC for ten 
 | Cell | Source | Contents | Layout |
 |---|---|---|---|
 | kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | not drawn |
-| kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | not drawn |
+| kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | `layout/kumosc_iconst.py`, 313.0 by 175.9 um |
 | kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | not drawn |
 | kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 157.3 by 72.0 um |
 | kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 62.6 by 55.5 um |
@@ -140,31 +140,43 @@ size beside the device. `tools/cir2sch.py` types it out as the xschem schematic 
 Each drawn block is one KLayout script in `layout/` that places the kit's PCells one at a
 time and draws the wires as plain shapes. `make gds` writes the GDS to `build/gds/`. Each
 drawn block has a sign-off configuration of kind analog of its own
-(`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
-with the kit's DRC, an LVS match and one row from a short bench of that block alone.
+(`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`,
+`signoff/kumosc_iconst.toml`) with the kit's DRC, an LVS match and one row from a short bench
+of that block alone.
 
 | Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 18:36 UTC) |
 |---|---|---|
 | mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.468 V at ff_hot (0.4 to 0.8 V) |
 | restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.65% at ff_hot (40 to 60%) |
+| iconst | 36 npn13G2 in a 6 by 6 common centroid with Q1 in the middle and a ring of 28 dummies, R2a and R2b interleaved in 300 um rppd units about R1's three, branch pairs and master units interdigitated in one row with two dummies at each end | temperature coefficient of one master unit's current, -15.6 ppm/K at ff_hot (-200 to +200), `signoff run` at 22:02 UTC |
 
 The ring's configuration also carries a planted drawing slip (the range fingers' NMOS drains
 left off their strap), which its LVS catches. `tools/rules.py` measures two of the kit's rules
 on every drawn block, as a bench of the whole-circuit configuration: LU.b (every N+ Activ
 outside an n-well within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f,
 Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
-`doc/layout_ring.png` and `doc/layout_restorer.png`.
+`doc/layout_ring.png`, `doc/layout_restorer.png` and `doc/layout_iconst.png`.
 
-The whole-circuit benches simulate the extracted mirror, ring and restorer. The ring's node
+The whole-circuit benches simulate the extracted mirror, ring, restorer and iconst. The ring's node
 capacitors are sized on its extracted devices, so its schematic, which carries the kit's
 pre-layout estimates, runs about 13% slower than the drawn ring (0.942 against 1.079 MHz on
 the ring's own bench at tt, `signoff sim` runs at 17:28 and 19:01 UTC; Design failures,
 Whole circuit with the extracted ring). Magic extracts every finger as a device of its own, so the
 ring and the mirror's cascodes are drawn with few, long fingers to keep the whole sign-off
-within its CPU budget (Design failures, CPU time with the extracted ring). The bias blocks
-and the top-level wiring are not drawn yet, and their wires are estimated in
-`cells/kumosc_wires.spice`.
+within its CPU budget (Design failures, CPU time with the extracted ring). The OTA, the ctat
+block and the top-level wiring are not drawn yet, and the wires between blocks are estimated
+in `cells/kumosc_wires.spice`.
+
+In iconst the rppd units run along x under the rows, with the npn13G2 array beside the NMOS
+row and a routing channel of Metal3 tracks between the NMOS and PMOS rows. 300 um is the
+longest unit that makes both R1 (900 um) and R2a, R2b (8400 um each) whole numbers of units,
+so the .cir keeps its single resistors and LVS merges the units. Every unit is a device in the
+extracted netlist and so are the 28 dummy npn13G2, so iconst is simulated from a netlist of
+our own: `make pex` takes Magic's extraction, leaves out the devices whose terminals are all
+on one net (as LVS does) and puts back `selft=0` on every npn13G2 (Design failures, Extracted
+npn13G2 with self-heating). With it the frequency deck at tt in the low range took 25.2 s
+against 23.7 s with iconst's schematic (run one after the other at 22:05 UTC).
 
 ## Use
 
@@ -186,6 +198,7 @@ Build the layouts, and run each block's shortest bench at the crossings that the
 corners leave out (recorded in `doc/crossings.rst`, not part of CI):
 
     make gds
+    make pex
     make crossings
 
 The whole sign-off is `signoff run` on every configuration in `signoff/`, which `.ci/run`
