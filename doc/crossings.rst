@@ -49,6 +49,13 @@ the extractor's start-up boost described below.
 The CTAT loop's phase margin was at least 93.9 deg, the largest npn13G2 VCE 0.73 V and the
 swing 100% everywhere.
 
+Since iconst is drawn, the crossings simulate it from its extracted layout as well. A run of
+``signoff run`` on the crossing configuration at 22:08 UTC met every row again. The constant
+loop's margins were at least 56.5 deg (fast transistors, 2.7 V, 85 C) and 13.4 dB (slow, cold),
+the CTAT loop's gain margin at least 11.2 dB (slow, cold), the slowest bias start-up 46.4 us
+(slow, cold, 85 C), and the low-range frequencies 0.850, 1.222, 1.055 and 0.971 MHz in the
+order of the table.
+
 One row was missed at first. With fast transistors against slow passives at 85 C the bias
 currents took 52.1 us to settle within 1% after the 10 us ramp (limit 50 us), and 51.3 us in
 an earlier run, before the CTAT master grew from five to ten units and the bench's load on
