@@ -189,8 +189,8 @@ supply current:
 
     make typical
 
-Run the tests (schematics in step with their device lists, the measurement scripts and the
-rule script):
+Run the tests (schematics in step with their device lists, the measurement scripts, the
+rule script and the extraction script):
 
     make test
 
