@@ -3,7 +3,7 @@
 MX1 sg13_hv_pmos IB_CTAT IB_CTAT VDD VDD w=0.5u l=25u
 MX2 sg13_hv_pmos VX IB_CTAT VDD VDD w=0.5u l=25u
 # threshold extractor
-MX3 sg13_hv_pmos VSS VSS VX VX w=200u l=0.5u ng=20 ; deep subthreshold, steepens the slope
+MX3 sg13_hv_pmos VSS VSS VX VX w=200u l=0.5u ng=2 ; deep subthreshold, steepens the slope; two long fingers, since the extracted netlist carries every finger as a device
 # follower
 MF sg13_hv_nmos VGC VOTA VR VSS w=4u l=2u
 R3 rppd VR VSS w=1u l=2650u b=0 body=VSS

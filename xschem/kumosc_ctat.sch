@@ -23,13 +23,13 @@ C {lab_pin.sym} 120 230 0 0 {name=l5 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 80 200 0 1 {name=l6 sig_type=std_logic lab=IB_CTAT}
 C {lab_pin.sym} 120 170 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 200 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 360 0 0 {name=MX3 model=sg13_hv_pmos spiceprefix=X ng=20 m=1 w=200u l=0.5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 360 0 0 {name=MX3 model=sg13_hv_pmos spiceprefix=X ng=2 m=1 w=200u l=0.5u}
 C {lab_pin.sym} 120 390 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 360 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 330 0 0 {name=l11 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 120 360 0 0 {name=l12 sig_type=std_logic lab=VX}
 T {threshold extractor} 60 300 0 0 0.25 0.25 {}
-T {deep subthreshold, steepens the slope} 160 340 0 0 0.18 0.18 {}
+T {deep subthreshold, steepens the slope; two long fingers, since the extracted netlist carries every finger as a device} 160 340 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 520 0 0 {name=MF model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=2u}
 C {lab_pin.sym} 120 490 0 0 {name=l13 sig_type=std_logic lab=VGC}
 C {lab_pin.sym} 80 520 0 1 {name=l14 sig_type=std_logic lab=VOTA}
