@@ -1,4 +1,4 @@
-# kumosc_ctat layout: R3 strips at the bottom, the extractor in its own well, masters and follower on top
+# kumosc_ctat: R3 strips at the bottom, the extractor in its own well, masters and follower on top
 import sys
 
 from kit import finish, new_layout, pya
@@ -45,21 +45,21 @@ def label(name, kind, x, y):
 
 
 # R3: 25 strips in series with a dummy at each end, lying along x
-# Each strip adds two 35 ohm end contacts, so the strips are shortened by the length that the
-# 24 extra pairs of contacts add; the chain then has the resistance of the one 2650 um device.
+# Each strip brings two 35 ohm end contacts, so the strips are shortened by the 6.5 um that the
+# 24 extra pairs are worth, and the chain has the resistance of the one 2650 um device.
 STRIPS = 25
 STRIP_LENGTH = 105.74
 STRIP_PITCH = 1.9
-R_X = 3.0
-R_Y = 3.0
-left_head = (R_X - 0.43, R_X - 0.13)
-right_head = (R_X + STRIP_LENGTH + 0.13, R_X + STRIP_LENGTH + 0.43)
+STRIP_X = 3.0
+STRIP_Y = 3.0
+left_head = (STRIP_X - 0.43, STRIP_X - 0.13)
+right_head = (STRIP_X + STRIP_LENGTH + 0.13, STRIP_X + STRIP_LENGTH + 0.43)
 LEFT_SPINE = (0.3, 1.1)
 RIGHT_SPINE = (right_head[1] + 0.8, right_head[1] + 1.6)
 strip = pcell("rppd", w="1u", l=f"{STRIP_LENGTH}u", b=0)
-bottoms = [R_Y + STRIP_PITCH * k for k in range(STRIPS + 2)]
+bottoms = [STRIP_Y + STRIP_PITCH * k for k in range(STRIPS + 2)]
 for y in bottoms:
-    place(strip, R_X + STRIP_LENGTH, y, rotation=1)
+    place(strip, STRIP_X + STRIP_LENGTH, y, rotation=1)
 
 # the chain runs from strip 1's right end (VSS) to strip 25's left end (VR)
 for k in range(1, STRIPS):
@@ -80,32 +80,34 @@ rect("m1", 0.2, 0.05, rail_right, 0.95)
 rect("m1", RIGHT_SPINE[0], 0.5, RIGHT_SPINE[1], bottoms[-1] + 0.98)
 
 # MX3: two 100 um fingers along x in a well of its own on VX
-# Drawn in the PCell's own frame (fingers along y) and turned; sources outside, drain in the middle.
-X3 = R_X + (STRIP_LENGTH - 100) / 2
-Y3 = 57.0
-turn = pya.DTrans(1, False, X3 + 100, Y3)
-place(pcell("pmosHV", w="200u", l="0.5u", ng=2), X3 + 100, Y3, rotation=1)
-TIE = 2.98
-place(pcell("ntap1", w="1u", l="100u"), X3 + 100, Y3 + TIE, rotation=1)
-rect("m1", 0.07, -0.6, TIE + 0.92, -0.3, turn)
+# Shapes here are drawn in the PCell's own frame, fingers along y, and turned with it. The
+# sources are the outer strips and the drain is the middle one.
+EXTRACTOR_X = STRIP_X + (STRIP_LENGTH - 100) / 2
+EXTRACTOR_Y = 57.0
+turn = pya.DTrans(1, False, EXTRACTOR_X + 100, EXTRACTOR_Y)
+place(pcell("pmosHV", w="200u", l="0.5u", ng=2), EXTRACTOR_X + 100, EXTRACTOR_Y, rotation=1)
+TIE_OFFSET = 2.98
+place(pcell("ntap1", w="1u", l="100u"), EXTRACTOR_X + 100, EXTRACTOR_Y + TIE_OFFSET, rotation=1)
+rect("m1", 0.07, -0.6, TIE_OFFSET + 0.92, -0.3, turn)
 for x in (0.07, 1.83):
     rect("m1", x, -0.6, x + 0.16, 0.1, turn)
-rect("m1", TIE + 0.08, -0.6, TIE + 0.92, 0.1, turn)
+rect("m1", TIE_OFFSET + 0.08, -0.6, TIE_OFFSET + 0.92, 0.1, turn)
+
 # gates and drain to VSS at the far end, then to the left spine
 rect("poly", 0.34, 100.1, 1.72, 100.62, turn)
 rect("cont", 0.95, 100.32, 1.11, 100.48, turn)
 rect("m1", 0.95, 99.9, 1.11, 100.6, turn)
-rect("m1", 0.6, 100.4, 1.46, X3 + 100 - LEFT_SPINE[0] - 0.1, turn)
-rect("nwell", -0.62, -0.62, TIE + 1.62, 100.62, turn)
-rect("tgo", -0.62, -0.62, TIE + 1.62, 100.62, turn)
-vx_tie_y = Y3 + TIE + 0.5
+rect("m1", 0.6, 100.4, 1.46, EXTRACTOR_X + 100 - LEFT_SPINE[0] - 0.1, turn)
+rect("nwell", -0.62, -0.62, TIE_OFFSET + 1.62, 100.62, turn)
+rect("tgo", -0.62, -0.62, TIE_OFFSET + 1.62, 100.62, turn)
+vx_tie_y = EXTRACTOR_Y + TIE_OFFSET + 0.5
 
 # master row: ten 2u/25u CTAT units between two dummies, then MX1 and MX2
 # Units are turned so the source is at the bottom and the drain at the top, as in the mirror.
 ROW_Y = 69.0
 UNIT_PITCH = 3.2
 TIE_LEFT = 8.9
-U_X = TIE_LEFT + 2.5
+UNIT_X = TIE_LEFT + 2.5
 GATE_Y = ROW_Y + 20.0
 VGC_Y = ROW_Y + 27.0
 VX_Y = ROW_Y + 27.8
@@ -122,7 +124,7 @@ def gate_tab(x, width, y):
 
 slots = ["dummy"] + ["unit"] * 10 + ["dummy"]
 for index, kind in enumerate(slots):
-    x = U_X + index * UNIT_PITCH
+    x = UNIT_X + index * UNIT_PITCH
     turned_unit(x, 2)
     rect("m1", x + 0.895, ROW_Y - 0.4, x + 1.105, ROW_Y + 0.23)
     if kind == "dummy":
@@ -137,7 +139,7 @@ for index, kind in enumerate(slots):
     via1(x + 1.0, VGC_Y)
 
 # MX1 (diode) and MX2 on IB_CTAT
-MX1_X = U_X + len(slots) * UNIT_PITCH + 0.4
+MX1_X = UNIT_X + len(slots) * UNIT_PITCH + 0.4
 MX2_X = MX1_X + 1.7
 for x in (MX1_X, MX2_X):
     turned_unit(x, 0.5)
@@ -155,7 +157,7 @@ for y in (ROW_Y - 1.3, ROW_Y + 28.6):
     place(pcell("ntap1", w=f"{TIE_RIGHT - TIE_LEFT:.2f}u", l="1u"), TIE_LEFT, y)
     rect("m1", TIE_LEFT + 0.08, y + 0.06, TIE_RIGHT - 0.08, y + 0.94)
 rect("m1", TIE_LEFT + 0.08, ROW_Y - 1.24, TIE_LEFT + 0.7, ROW_Y + 29.54)
-rect("psd", U_X - 0.4, ROW_Y - 0.18, MX2_X + 0.9, ROW_Y + 25.86)
+rect("psd", UNIT_X - 0.4, ROW_Y - 0.18, MX2_X + 0.9, ROW_Y + 25.86)
 rect("nwell", TIE_LEFT - 0.62, ROW_Y - 1.92, TIE_RIGHT + 0.62, ROW_Y + 30.22)
 rect("tgo", TIE_LEFT - 0.62, ROW_Y - 1.92, TIE_RIGHT + 0.62, ROW_Y + 30.22)
 
@@ -172,7 +174,7 @@ rect("m1", MF_X + 1.04, MF_Y + 4.3, MF_X + 1.64, MF_Y + 4.75)
 drain_x = MF_X + 2.53
 rect("m1", drain_x - 0.08, MF_Y + 3.9, drain_x + 0.08, VGC_Y)
 via1(drain_x, VGC_Y)
-rect("m2", drain_x - 0.2, VGC_Y - 0.2, U_X + 10 * UNIT_PITCH + 1.2, VGC_Y + 0.2)
+rect("m2", drain_x - 0.2, VGC_Y - 0.2, UNIT_X + 10 * UNIT_PITCH + 1.2, VGC_Y + 0.2)
 rect("tgo", -0.3, MF_Y - 1.5, MF_X + 3.3, MF_Y + 5.8)
 
 # substrate tie beside MF on the left spine
@@ -188,7 +190,7 @@ via1(VX_DROP, vx_tie_y)
 # ports
 label("VSS", "m1text", 5.0, 0.5)
 label("VDD", "m1text", TIE_LEFT + 0.4, ROW_Y - 0.8)
-label("VGC", "m2text", U_X + 5.0, VGC_Y)
+label("VGC", "m2text", UNIT_X + 5.0, VGC_Y)
 label("VX", "m2text", VX_DROP, VX_Y)
 label("VR", "m2text", vr_x, vr_y + 5.0)
 label("VOTA", "m1text", MF_X + 1.34, MF_Y + 4.5)

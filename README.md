@@ -123,7 +123,7 @@ was redrawn with fewer fingers: the whole sign-off started at 16:45 UTC for ten 
 |---|---|---|---|
 | kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | not drawn |
 | kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | not drawn |
-| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | not drawn |
+| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | `layout/kumosc_ctat.py`, 111.3 by 99.3 um |
 | kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 157.3 by 72.0 um |
 | kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 62.6 by 55.5 um |
 | kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 45 by 40 um |
@@ -140,30 +140,41 @@ size beside the device. `tools/cir2sch.py` types it out as the xschem schematic 
 Each drawn block is one KLayout script in `layout/` that places the kit's PCells one at a
 time and draws the wires as plain shapes. `make gds` writes the GDS to `build/gds/`. Each
 drawn block has a sign-off configuration of kind analog of its own
-(`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`)
-with the kit's DRC, an LVS match and one row from a short bench of that block alone.
+(`signoff/kumosc_mirror.toml`, `signoff/kumosc_ring.toml`, `signoff/kumosc_restorer.toml`,
+`signoff/kumosc_ctat.toml`) with the kit's DRC, an LVS match and one row from a short bench of that block alone.
 
 | Block | Matching | Row of its own (extracted, worst corner, fresh-clone `.ci/run` of 18:36 UTC) |
 |---|---|---|
 | mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.468 V at ff_hot (0.4 to 0.8 V) |
 | restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.65% at ff_hot (40 to 60%) |
+| ctat | ten 2u/25u master units in one row with a dummy at each end, R3 in 25 strips with a dummy strip at each end, MX3 in two 100 um fingers in a well of its own on VX | CTAT current's temperature slope, -6234 ppm/K at ss_cold and -8739 ppm/K at ff_hot (-10400 to -4600 ppm/K), `signoff run` of its configuration at 21:42 UTC |
+
+The ctat block's R3 is drawn as 25 strips of 105.74 um in series. Each strip brings two end
+contacts of 35 ohm, so the strips are shortened by the 6.5 um that the 24 extra pairs of
+contacts are worth, and the chain has the resistance of the single 2650 um device of the
+schematic, which LVS compares with the strips merged. The CTAT current per master unit is
+45.443 nA at tt on both the schematic and the extracted netlist. Magic gives each strip's body
+a node of its own with about 15 fF to VSS and nothing else, so the extracted netlist carries
+27 floating nodes. The rppd model already holds the body's capacitance to the substrate,
+so no load is lost from VR.
 
 The ring's configuration also carries a planted drawing slip (the range fingers' NMOS drains
 left off their strap), which its LVS catches. `tools/rules.py` measures two of the kit's rules
 on every drawn block, as a bench of the whole-circuit configuration: LU.b (every N+ Activ
 outside an n-well within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f,
 Mn.e, Mn.f and TM2.bR. The layouts are shown in `doc/layout_mirror.png`,
-`doc/layout_ring.png` and `doc/layout_restorer.png`.
+`doc/layout_ring.png`, `doc/layout_restorer.png` and `doc/layout_ctat.png`.
 
-The whole-circuit benches simulate the extracted mirror, ring and restorer. The ring's node
+The whole-circuit benches simulate the extracted mirror, ring, restorer and ctat. The ring's node
 capacitors are sized on its extracted devices, so its schematic, which carries the kit's
 pre-layout estimates, runs about 13% slower than the drawn ring (0.942 against 1.079 MHz on
 the ring's own bench at tt, `signoff sim` runs at 17:28 and 19:01 UTC; Design failures,
 Whole circuit with the extracted ring). Magic extracts every finger as a device of its own, so the
 ring and the mirror's cascodes are drawn with few, long fingers to keep the whole sign-off
-within its CPU budget (Design failures, CPU time with the extracted ring). The bias blocks
-and the top-level wiring are not drawn yet, and their wires are estimated in
+within its CPU budget (Design failures, CPU time with the extracted ring). The extractor
+MX3 in ctat is drawn in two fingers of 100 um for the same reason. iconst, the OTAs and the
+top-level wiring are not drawn yet, and their wires are estimated in
 `cells/kumosc_wires.spice`.
 
 ## Use
