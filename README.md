@@ -148,7 +148,7 @@ drawn block has a sign-off configuration of kind analog of its own
 | mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.468 V at ff_hot (0.4 to 0.8 V) |
 | restorer | A and B halves mirror images about one centre line, latch and output in the middle | duty cycle with complementary taps, 49.65% at ff_hot (40 to 60%) |
-| ctat | ten 2u/25u master units in one row with a dummy at each end, R3 in 25 strips with a dummy strip at each end, MX3 in two 100 um fingers in a well of its own on VX | CTAT current's temperature slope, -6234 ppm/K at ss_cold and -8739 ppm/K at ff_hot (-10400 to -4600 ppm/K), `signoff run` of its configuration at 21:42 UTC |
+| ctat | ten 2u/25u master units in one row with a dummy at each end, R3 in 25 strips with a dummy strip at each end, MX3 in two 100 um fingers in a well of its own on VX | CTAT current's temperature slope, -6234 ppm/K at ss_cold and -8739 ppm/K at ff_hot (-10400 to -4600 ppm/K), `signoff run` of its configuration at 22:31 UTC |
 
 The ctat block's R3 is drawn as 25 strips of 105.74 um in series. Each strip brings two end
 contacts of 35 ohm, so the strips are shortened by the 6.5 um that the 24 extra pairs of
