@@ -49,7 +49,7 @@ test:
 
 # the oscillator at the typical corner, both ranges
 SIGNOFF ?= signoff
-typical: netlists gds
+typical: netlists gds pex
 	$(SIGNOFF) sim signoff/kumosc.toml frequency --corner tt --samples 0
 	$(SIGNOFF) sim signoff/kumosc.toml current --corner tt
 

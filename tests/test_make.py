@@ -12,7 +12,7 @@ def views(config):
     text = tomllib.loads((ROOT / config).read_text())
     library = text["library"]
     files = {library["schematic"].format(cell=cell) for cell in library["cells"]}
-    files |= {cell["layout"] for cell in text.get("cell", [])}
+    files |= {cell[key] for cell in text.get("cell", []) for key in ("layout", "extracted") if key in cell}
     if "layout" in library:
         files |= {library["layout"].format(cell=cell) for cell in library["cells"]}
     return files
