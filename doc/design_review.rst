@@ -185,11 +185,10 @@ of its benches.
      - TAPB's edge is about 2.5 times slower than TAP's (54 against 21 ns at tt), so the duty
        cycle rests on where the NMOS pair trips.
      - moderate
-     - None kept. Three splitters with alike edges skewed the duty cycle further (design
-       failures, Phase splitter edges). With the extracted ring the short TAPB pulse stopped
-       the restorer at 85 C in the high range, and halving the restorer's limited load cured
-       it (design failures, Restorer in the high range at 85 C). The item stays in the
-       pending list.
+     - First none: three splitters with alike edges skewed the duty cycle further (design
+       failures, Phase splitter edges). The splitter was then removed, and the restorer
+       compares the ring nodes n1 and n2 in an input pair of its own (review of the landed
+       core, finding 13).
      - duty_typ and duty rows at every corner, and the spread, supply and frequency runs at
        85 C in the high range, on the extracted mirror, ring and restorer.
    * - 5
@@ -205,3 +204,61 @@ of its benches.
        microseconds and the loops follow the charge (third of three recorded attempts).
      - toggle_pulse and toggle_settle rows, from the RANGE toggle bench at -40 C in both
        directions, with the extracted mirror.
+
+Review of the landed core
+-------------------------
+
+The landed core (mirror, ring and restorer drawn, the bias blocks schematic) was reviewed by
+running its own benches at the locked corners, at the process skews sf and fs and over more
+temperatures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - fs transistors with fast passives, high range, 2.7 and 3.6 V, -40 to 27 C: no CLK edge.
+       TAPB reached only 0.50 V and the restorer held A low. With typical passives the duty
+       cycle was 67.4% (fs, high range) and 44.3% (sf, low range), because TAP and TAPB came
+       from inverter chains of different depth.
+     - serious
+     - Splitter removed. The restorer compares ring nodes n1 and n2 in a PMOS input pair on
+       ILIM, so both CLK edges come from one crossing and no single tap can hold it (design
+       failures, Clock stopped at the fs skew, and the three notes after it).
+     - skew configuration ``signoff/kumosc_skews.toml``: spread bench at sf and fs, both
+       ranges, both supply ends, rows on the spread and on the duty cycle's extremes over
+       five temperatures, now.
+   * - 14
+     - ss, 2.7 V, -40 C: the mirror's cascode bias stack had no headroom, IB_CAS at 23 mV, the
+       sink in triode at 36 nA of 119 nA, the output units at 0.90 V VSD against the masters'
+       1.07 V.
+     - moderate
+     - MB3 removed, so IB_CAS is the cascode gate line itself: 0.45 V at ss_cold, output
+       units within 21 mV of the masters' VSD at every corner (design failures, Cascode bias
+       stack at ss_cold).
+     - RANGE toggle at ss_cold in ``make crossings`` (recorded in the crossings document);
+       supply rows at every corner, now.
+   * - 15
+     - ff, 3.6 V, 85 C: the CTAT loop's OTA input pair had 9 mV of VDS above VDSsat.
+     - moderate
+     - Pair bulk on VDD, which lifts the tail by about 0.5 V (design failures, OTA input pair
+       headroom when hot).
+     - ota_margin_constant and ota_margin_ctat rows (at least 0.1 V) from the stability bench
+       at every corner, now.
+   * - 16
+     - Start-up: CLK gives pulses of 87 and 93 ns (17% of the final half period) about 18 us
+       after the ramp starts.
+     - moderate
+     - None in the circuit. The datasheet will state from when CLK may clock logic.
+     - later, with the datasheet (pending).
+   * - 17
+     - Crossings: ss transistors against fast passives at 2.7 V spread 3.20% in the low range,
+       above the documented worst.
+     - lesser
+     - Record both ranges at every crossing.
+     - ``make crossings``, recorded in the crossings document.
