@@ -11,27 +11,43 @@ all: netlists
 
 schematics: $(SCHEMATICS)
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/schematic/kumosc.spice
 
 # layouts: one KLayout script per drawn block, GDS in build/gds
 PYTHON_EXE ?= python3
 LAYOUTS := $(basename $(notdir $(wildcard layout/kumosc_*.py)))
-gds: $(LAYOUTS:%=build/gds/%.gds)
+gds: $(LAYOUTS:%=build/gds/%.gds) build/gds/kumosc.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py cells/%.cir
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
+# the top level places the blocks' GDS and reads their port labels
+build/gds/kumosc.gds: layout/kumosc.py layout/kit.py $(LAYOUTS:%=build/gds/%.gds)
+	$(PYTHON_EXE) $< $@
+
+# the top's schematic for LVS: every block and the hand-written levels in one netlist, without
+# the estimated wires, which are no devices of the circuit
+build/schematic/kumosc.spice: $(NETLISTS) cells/kumosc_bias.spice cells/kumosc.spice
+	{ echo "* kumosc top level for LVS"; cat $(NETLISTS) cells/kumosc_bias.spice; \
+	  grep -v '^\.include' cells/kumosc.spice; } > $@
+
 # signoff writes Magic's npn13G2 with nx alone, so the self-heating that the schematics switch
 # off would be on in the extracted iconst, and its zero-current dummies stop the operating point.
 # Both configurations simulate Magic's netlist with selft=0 put back and the shorted dummies
 # left out (tools/pex.py).
-pex: build/pex/kumosc_iconst.spice
+pex: build/pex/kumosc_iconst.spice build/pex/kumosc.spice
 
 build/pex/kumosc_iconst.spice: build/gds/kumosc_iconst.gds build/schematic/kumosc_iconst.spice tools/pex.py
 	signoff extract signoff/kumosc_iconst.toml -D iconst_netlist= --to build/pex/magic \
 	  --out build/signoff/pex kumosc_iconst
 	python3 tools/pex.py build/pex/magic/kumosc_iconst.spice $@
+
+# the top's flat extraction holds iconst's npn13G2 too
+build/pex/kumosc.spice: build/gds/kumosc.gds build/schematic/kumosc.spice tools/pex.py
+	signoff extract signoff/kumosc_top.toml -D top_netlist= --to build/pex/magic \
+	  --out build/signoff/pex_top kumosc
+	python3 tools/pex.py build/pex/magic/kumosc.spice $@
 
 xschem/%.sch xschem/%.sym: cells/%.cir tools/cir2sch.py
 	python3 tools/cir2sch.py $< xschem
