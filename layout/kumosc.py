@@ -96,16 +96,15 @@ def put(block, trans):
 # free space checks against every block and every wire of another net
 
 def blocked(metal, dbox, net, own=None):
-    grown = nm(dbox.enlarged(GAP.get(metal, 0.25), GAP.get(metal, 0.25)))
-    probe = pya.Region(grown)
+    grown = dbox.enlarged(GAP[metal], GAP[metal])
+    probe = pya.Region(nm(grown))
     for item in placed:
         hits = item.metal[metal] & probe
         if own is not None:
             hits -= own
         if not hits.is_empty():
             return True
-    return any(other != net and dbox.enlarged(GAP[metal], GAP[metal]).overlaps(shape)
-               for shape, other in drawn.get(metal, []) if metal in GAP)
+    return any(other != net and grown.overlaps(shape) for shape, other in drawn.get(metal, []))
 
 
 def box(metal, x1, y1, x2, y2, net):
@@ -213,8 +212,8 @@ X_COLUMN = 0.0
 
 def flush_right(block, transform, y_bottom):
     """Trans that puts the block's east edge at X_COLUMN and its bottom at y_bottom."""
-    box_ = pya.DTrans(transform) * blocks[block].box
-    return pya.DTrans(transform, pya.DVector(X_COLUMN - box_.right, y_bottom - box_.bottom))
+    extent = pya.DTrans(transform) * blocks[block].box
+    return pya.DTrans(transform, pya.DVector(X_COLUMN - extent.right, y_bottom - extent.bottom))
 
 
 ring_box = blocks["kumosc_ring"].box

@@ -131,7 +131,7 @@ was redrawn with fewer fingers: the whole sign-off started at 16:45 UTC for ten 
 | kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, phase splitter | `layout/kumosc_ring.py`, 62.6 by 55.5 um |
 | kumosc_restorer | `cells/kumosc_restorer.cir` | NMOS pair, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py`, 45 by 40 um |
 | kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) | |
-| kumosc | `cells/kumosc.spice` | top level (hand-written) | |
+| kumosc | `cells/kumosc.spice` | top level (hand-written) | `layout/kumosc.py`, 497.3 by 426.9 um |
 
 Each leaf cell is written as a short device list in `cells/*.cir`, with the reason for each
 size beside the device. `tools/cir2sch.py` types it out as the xschem schematic and symbol in
@@ -210,6 +210,20 @@ our own: `make pex` takes Magic's extraction, leaves out the devices whose termi
 on one net (as LVS does) and puts back `selft=0` on every npn13G2 (Design failures, Extracted
 npn13G2 with self-heating). With it the frequency deck at tt in the low range took 25.2 s
 against 23.7 s with iconst's schematic (run one after the other at 22:05 UTC).
+
+The top level `layout/kumosc.py` places the six blocks' GDS as cells, the OTA twice. OTA1,
+ctat, OTA2, the mirror, and the ring with the restorer stand in one column with their pins
+facing a channel, and iconst stands on the other side of it. The script reads each pin from its
+block's port label and runs it straight out on a metal that the block leaves free over the way.
+In the channel every net has a Metal2 column of its own. The ring's taps run on Metal4 straight
+onto the restorer's, which is mirrored so that the two never cross. VDD and VSS are TopMetal2
+rails along the top and bottom with a drop to every block, and RANGE and CLK are labelled at the
+channel. `signoff/kumosc_top.toml` checks the top's DRC, its LVS against the hand-written top
+without the estimated wires (`build/schematic/kumosc.spice`), and the CLK frequency at tt in both
+ranges on the top's flat extraction. `make pex` treats that extraction as it does iconst's.
+A `signoff run` of it at 23:47 UTC gave 1.004 MHz in the low range and 4.043 MHz in the high
+range, against 1.000 and 4.033 MHz from the whole-circuit configuration with estimated wires.
+The top is shown in `doc/layout_top.png`.
 
 ## Use
 
