@@ -17,6 +17,10 @@ Vcas ib_cas 0 1.0
 xunit unit vg vdd vdd sg13_hv_pmos w=2u l=25u ng=1
 Vunit unit 0 {vdd - 1.2}
 
+* Round junction-drop starting values for the nodes on the poly resistors, as in the
+* whole-circuit benches: from all zeros the operating point failed at ss_cold in a fresh clone.
+.nodeset v(va)=0.6 v(vb)=0.6 v(xiconst.qb)=0.5 v(xota.x)=0.7 v(xota.z)=0.7
+
 .options method=gear reltol=1e-4
 
 .control

@@ -1,17 +1,20 @@
-* estimated wire loads of the schematic, dropped net by net as blocks are drawn
+* wire loads between the blocks, for the benches that simulate each block's own extraction
 *
-* We take 0.1 fF/um for Metal1 to Metal3 over substrate with fringe, and the routing
-* lengths of a first floorplan: the ring and restorer in a row next to the mirror (about
-* 60 um for each link), and about 25 um for each ring node between two adjacent stages and
-* to its node capacitor. VG and VGC run along the mirror's unit rows, which are drawn, so
-* their wire is in the mirror's extracted netlist.
+* Each value is the drawn top level's extracted capacitance on that net less the blocks' own
+* extractions of it (layout/kumosc.py, signoff extract of the top and of each block), rounded
+* up to the next femtofarad. The drawn top itself is judged in its own configuration.
 
-* between blocks
-CWCAS IB_CAS VSS 6f
-CWRS RANGE_S VSS 10f
-CWVR VRING VSS 8f
-CWIL ILIM VSS 6f
-CWTAP TAP VSS 6f
+* bias lines
+CWVG VG VSS 32f
+CWVGC VGC VSS 32f
+CWCAS IB_CAS VSS 30f
+
+* mirror to ring and restorer
+CWRS RANGE_S VSS 16f
+CWVR VRING VSS 17f
+CWIL ILIM VSS 23f
+
+* ring to restorer, and the output
+CWTAP TAP VSS 3f
 CWTAPB TAPB VSS 6f
-CWCLK CLK VSS 4f
-
+CWCLK CLK VSS 2f
