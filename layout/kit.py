@@ -24,3 +24,45 @@ def finish(layout, argv, size=(1200, 700)):
         view.max_hier()
         view.zoom_fit()
         view.save_image(argv[2], *size)
+
+
+class Sheet:
+    """Shapes, PCells and via pads of one cell, in um, on layers named by the script."""
+
+    def __init__(self, layout, top, layers):
+        self.layout, self.top = layout, top
+        self.layer = {name: layout.layer(*number) for name, number in layers.items()}
+        self.pcells = {}
+
+    def rect(self, name, x1, y1, x2, y2, trans=pya.DTrans()):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layer[name]).insert(trans * box)
+
+    def place(self, cell, x, y, rotation=0):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def via1(self, x, y):
+        self.rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.rect("m2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+    def via2(self, x, y):
+        self.rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect("m2", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.rect("m3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+    def via3(self, x, y):
+        self.rect("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect("m3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+        self.rect("m4", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+    def poly_contact(self, x, y, trans=pya.DTrans()):
+        self.rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15, trans)
+        self.rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, trans)
+        self.rect("m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18, trans)

@@ -1,43 +1,17 @@
 # kumosc_ctat: R3 strips at the bottom, the extractor in its own well, masters and follower on top
 import sys
 
-from kit import finish, new_layout, pya
+from kit import Sheet, finish, new_layout, pya
 
 layout, top = new_layout("kumosc_ctat")
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "m1text": (8, 25), "m2text": (10, 25),
 }
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
-def rect(name, x1, y1, x2, y2, trans=pya.DTrans()):
-    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layer[name]).insert(trans * box)
-
-
-def via1(x, y):
-    rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect("m2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def poly_contact(x, y, trans=pya.DTrans()):
-    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15, trans)
-    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, trans)
-    rect("m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18, trans)
+sheet = Sheet(layout, top, LAYERS)
+layer = sheet.layer
+rect, place, pcell = sheet.rect, sheet.place, sheet.pcell
+via1, poly_contact = sheet.via1, sheet.poly_contact
 
 
 def label(name, kind, x, y):

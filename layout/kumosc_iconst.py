@@ -1,7 +1,7 @@
 # kumosc_iconst layout: rppd units at the bottom, NMOS row and npn13G2 array, channel, PMOS row and start-up chain
 import sys
 
-from kit import finish, new_layout, pya
+from kit import Sheet, finish, new_layout, pya
 
 layout, top = new_layout("kumosc_iconst")
 LAYERS = {
@@ -9,43 +9,10 @@ LAYERS = {
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
     "m4": (50, 0), "m5": (67, 0), "extblock": (111, 0), "tm1": (126, 0), "m3text": (30, 25),
 }
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def via1(x, y):
-    rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect("m2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def via2(x, y):
-    rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m2", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect("m3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def via3(x, y):
-    rect("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    rect("m4", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+sheet = Sheet(layout, top, LAYERS)
+layer = sheet.layer
+rect, place, pcell = sheet.rect, sheet.place, sheet.pcell
+via1, via2, via3, poly_contact = sheet.via1, sheet.via2, sheet.via3, sheet.poly_contact
 
 
 def to_m4(x, y):
@@ -54,12 +21,6 @@ def to_m4(x, y):
     via3(x, y)
     rect("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def poly_contact(x, y):
-    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
 
 
 def label(name, x, y):

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from kit import finish, new_layout, pya
+from kit import Sheet, finish, new_layout, pya
 
 # RZ and CC are drawn at the sizes in the device list, so a change there reaches the layout
 DEVICES = (Path(__file__).resolve().parents[1] / "cells" / "kumosc_ota.cir").read_text()
@@ -21,47 +21,10 @@ LAYERS = {
     "tm1": (126, 0),
     "m1text": (8, 25), "m2text": (10, 25),
 }
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, nm(x), nm(y))))
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def via1(x, y):
-    rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect("m2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def via2(x, y):
-    rect("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m2", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect("m3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def poly_contact(x, y):
-    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+sheet = Sheet(layout, top, LAYERS)
+layer = sheet.layer
+rect, place, pcell = sheet.rect, sheet.place, sheet.pcell
+via1, via2, poly_contact = sheet.via1, sheet.via2, sheet.poly_contact
 
 
 def m3_link(x, y_from, y_to):
@@ -72,7 +35,7 @@ def m3_link(x, y_from, y_to):
 
 
 def label(name, kind, x, y):
-    top.shapes(layer[kind]).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
+    top.shapes(layer[kind]).insert(pya.DText(name, pya.DTrans(x, y)))
 
 
 def turned(kind, x, y, width, length):
