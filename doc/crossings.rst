@@ -3,14 +3,13 @@ Crossings
 
 The sign-off corners pair slow transistors with slow passives at low supply and cold, and
 fast ones with fast passives at high supply and hot. The specification's ranges allow other
-crossings, so we ran each block's shortest bench once at four more of them with
+crossings, so we run each block's shortest bench once at four more of them with
 ``make crossings`` (``signoff/crossings/kumosc_crossings.toml``, not part of CI). The bias
 blocks are judged by the stability and bias start-up benches, the mirror, ring and restorer
-by the frequency bench in both ranges. The frequency runs simulate the extracted mirror,
-ring and restorer and the bias blocks' schematics, and the stability and bias start-up
-runs the bias blocks' schematics. The figures are from the run of 2026-12-25 at 18:19 UTC,
-on commit 7da6bf0, except the bias start-up column, which is from a run at 18:30 UTC with
-the extractor's start-up boost described below.
+by the frequency bench in both ranges, the whole circuit by the spread bench in both ranges at
+both supply ends, and the mirror's cascode bias by the RANGE toggle at slow and cold. Every
+block is simulated from its own extraction, with the wire loads between blocks from the drawn
+top. The figures are from the run of 2026-12-26 started at 00:11 UTC on commit fe0215f.
 
 .. list-table::
    :header-rows: 1
@@ -22,39 +21,66 @@ the extractor's start-up boost described below.
      - Gain margin, CTAT loop
      - Bias start-up at -40 and 85 C
    * - ss, 2.7 V, -40 C, slow passives
-     - 50.8%, 54.9%
-     - 0.850 MHz
-     - 68.9 deg, 11.9 dB
-     - 11.2 dB
-     - 36.4 us, 46.2 us
+     - 51.7%, 51.8%
+     - 0.849 MHz
+     - 69.1 deg, 14.3 dB
+     - 15.8 dB
+     - 37.2 us, 48.7 us
    * - ff, 2.7 V, 85 C, fast passives
-     - 47.1%, 48.3%
-     - 1.222 MHz
-     - 55.5 deg, 19.8 dB
-     - 16.5 dB
-     - 28.4 us, 45.3 us
+     - 52.2%, 52.2%
+     - 1.231 MHz
+     - 55.2 deg, 22.7 dB
+     - 20.1 dB
+     - 30.3 us, 49.4 us
    * - ss transistors, fast passives and npn13G2, 3.3 V
-     - 47.9%, 50.6%
-     - 1.056 MHz
-     - 57.4 deg, 17.5 dB
-     - 13.9 dB
-     - 30.8 us, 38.7 us
+     - 52.6%, 52.6%
+     - 1.063 MHz
+     - 57.3 deg, 20.6 dB
+     - 18.5 dB
+     - 31.1 us, 40.4 us
    * - ff transistors, slow passives and npn13G2, 3.3 V
-     - 48.6%, 50.4%
-     - 0.972 MHz
-     - 65.6 deg, 14.5 dB
-     - 13.1 dB
-     - 45.5 us, 44.1 us
+     - 51.8%, 51.7%
+     - 0.971 MHz
+     - 65.7 deg, 16.9 dB
+     - 17.1 dB
+     - 44.0 us, 45.5 us
 
-The CTAT loop's phase margin was at least 93.9 deg, the largest npn13G2 VCE 0.73 V and the
-swing 100% everywhere.
+The CTAT loop's phase margin was at least 94.4 deg, the largest npn13G2 VCE 0.72 V and the
+swing 100% everywhere. The bias start-up at fast and hot, low supply, 49.4 us, is within 0.7 us
+of its 50 us limit, and at slow and cold it is 48.7 us.
 
-Since iconst is drawn, the crossings simulate it from its extracted layout as well. A run of
-``signoff run`` on the crossing configuration at 22:08 UTC met every row again. The constant
-loop's margins were at least 56.5 deg (fast transistors, 2.7 V, 85 C) and 13.4 dB (slow, cold),
-the CTAT loop's gain margin at least 11.2 dB (slow, cold), the slowest bias start-up 46.4 us
-(slow, cold, 85 C), and the low-range frequencies 0.850, 1.222, 1.055 and 0.971 MHz in the
-order of the table.
+The spread over -40, -10, 27, 55 and 85 C (low range and high range, at 2.7 and 3.6 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Low range, 2.7 and 3.6 V
+     - High range, 2.7 and 3.6 V
+   * - ss, -40 C corner models, slow passives
+     - 2.44%, 2.40%
+     - 2.10%, 2.04%
+   * - ff, 85 C corner models, fast passives
+     - 1.07%, 1.13%
+     - 1.96%, 2.02%
+   * - ss transistors, fast passives and npn13G2
+     - 3.14%, 3.11%
+     - 2.83%, 2.77%
+   * - ff transistors, slow passives and npn13G2
+     - 2.06%, 2.12%
+     - 3.00%, 3.07%
+
+The worst is 3.14% (slow transistors against fast passives, low range, 2.7 V, -252 ppm/K),
+above the worst of the sign-off corners (2.43% at ss_cold), and the duty cycle stayed between
+50.4% and 53.1% at every one of these 80 points.
+
+The RANGE toggle at slow and cold (ss, 2.7 V, -40 C, slow passives) checks the mirror's cascode
+bias stack where it has least headroom. The toggle is at 5 us there, because the slow
+low-range clock gives only two periods before 4 us and the bench needs three. From low to high
+the shortest CLK pulse was 47.4% of the shorter period and the clock settled within 2% in
+20.2 us, and from high to low 48.2% and 10.5 us (limits 40% and 25 us; a ``signoff sim`` of the
+toggle bench at 00:41 UTC on the same commit with the toggle time set, since the first run's
+toggle at 4 us left the low-to-high run unmeasured).
 
 One row was missed at first. With fast transistors against slow passives at 85 C the bias
 currents took 52.1 us to settle within 1% after the 10 us ramp (limit 50 us), and 51.3 us in
