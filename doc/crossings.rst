@@ -78,9 +78,9 @@ The RANGE toggle at slow and cold (ss, 2.7 V, -40 C, slow passives) checks the m
 bias stack where it has least headroom. The toggle is at 5 us there, because the slow
 low-range clock gives only two periods before 4 us and the bench needs three. From low to high
 the shortest CLK pulse was 47.4% of the shorter period and the clock settled within 2% in
-20.2 us, and from high to low 48.2% and 10.5 us (limits 40% and 25 us; a ``signoff sim`` of the
-toggle bench at 00:41 UTC on the same commit with the toggle time set, since the first run's
-toggle at 4 us left the low-to-high run unmeasured).
+20.2 us, and from high to low 48.2% and 10.5 us (limits 40% and 25 us). These two come from a ``signoff sim`` of the toggle bench at 00:41 UTC,
+on fe0215f with the toggle time made a parameter of the bench, because the first run's toggle at
+4 us left the low-to-high run unmeasured.
 
 One row was missed at first. With fast transistors against slow passives at 85 C the bias
 currents took 52.1 us to settle within 1% after the 10 us ramp (limit 50 us), and 51.3 us in
