@@ -25,7 +25,7 @@ MKB sg13_hv_nmos db ILIM VSS VSS w=0.3u l=4u
 # pull-down pair
 MIA sg13_hv_nmos xa da VSS VSS w=4u l=0.45u ; thirty times the winning side's current, several times ILIM
 MIB sg13_hv_nmos xb db VSS VSS w=4u l=0.45u
-MCA sg13_hv_nmos A ILIM xa VSS w=4u l=0.45u ; keeps the VDD swing off TAP
+MCA sg13_hv_nmos A ILIM xa VSS w=4u l=0.45u ; keeps the VDD swing of A off the pull-down and its gate da
 MCB sg13_hv_nmos B ILIM xb VSS w=4u l=0.45u
 
 # node sensors

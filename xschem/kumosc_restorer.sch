@@ -115,7 +115,7 @@ C {lab_pin.sym} 960 330 0 0 {name=l71 sig_type=std_logic lab=A}
 C {lab_pin.sym} 920 360 0 1 {name=l72 sig_type=std_logic lab=ILIM}
 C {lab_pin.sym} 960 390 0 0 {name=l73 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 960 360 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {keeps the VDD swing off TAP} 1000 340 0 0 0.18 0.18 {}
+T {keeps the VDD swing of A off the pull-down and its gate da} 1000 340 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 520 0 0 {name=MCB model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=0.45u}
 C {lab_pin.sym} 960 490 0 0 {name=l75 sig_type=std_logic lab=B}
 C {lab_pin.sym} 920 520 0 1 {name=l76 sig_type=std_logic lab=ILIM}
