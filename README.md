@@ -279,14 +279,15 @@ at a time on eight cores, so these wall times are a little above the CPU time):
 
 The whole `.ci/run` of that clone, with the unit tests, the netlists, the layouts, the
 extractions and all nine configurations, took 202.6 CPU-minutes of user time and 1.3 of system
-time, and 37.1 minutes of wall time on eight cores. The whole-circuit sign-off took 168.5
-CPU-minutes and 1773 s of wall time, the skew configuration 27.5 CPU-minutes, and the seven
-configurations of the blocks and the top together about 4. Two RANGE-toggle runs of the
-crossings ran beside it for its first 14 minutes, so these figures are a little high. The run
-before it (fresh clone of a6a4798 at 23:33 UTC, without the top's configuration) took 185.7
-CPU-minutes with helper work beside it. This is far over the budget of 120 CPU-minutes, and it
-is listed in `signoff/pending`: with the OTA, iconst and ctat drawn, the whole-circuit decks
-carry 186 resistor strips, and one frequency deck took 30.7 s against 23.3 s with the bias
-blocks' schematics (Design failures, CPU time with every block extracted). On two cores the
-whole run would take about 105 minutes of wall time, close to CI's limit of 120 minutes.
+time, and 37.1 minutes of wall time on eight cores, with two RANGE-toggle runs of the crossings
+beside it for its first 14 minutes. A fresh clone of f25cffd (01:07 UTC, with nothing else on
+the machine, the same figures but for 0.002% on one toggle pulse) took 182.2 CPU-minutes of
+user time and 1.2 of system time, and 31.8 minutes of wall time. Of that, the whole-circuit
+sign-off took 150.4 CPU-minutes and 1477 s of wall time, the skew configuration 28.3
+CPU-minutes, and the seven configurations of the blocks and the top together about 3. This
+is far over the budget of 120 CPU-minutes, and it is listed in `signoff/pending`. With the OTA,
+iconst and ctat drawn, the whole-circuit decks carry 186 resistor strips, and one frequency deck
+took 30.7 s against 23.3 s with the bias blocks' schematics (Design failures, CPU time with
+every block extracted). On two cores the whole run would take about 95 minutes of wall time,
+close to CI's limit of 120 minutes.
 `.ci/run` prints the wall time of each configuration and the CPU time used so far.
