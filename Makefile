@@ -26,28 +26,25 @@ build/gds/%.gds: layout/%.py layout/kit.py cells/%.cir
 build/gds/kumosc.gds: layout/kumosc.py layout/kit.py $(LAYOUTS:%=build/gds/%.gds)
 	$(PYTHON_EXE) $< $@
 
-# the top's schematic for LVS: every block and the hand-written levels in one netlist, without
-# the estimated wires, which are no devices of the circuit
+# the top's schematic for LVS: every block and the hand-written levels in one netlist
 build/schematic/kumosc.spice: $(NETLISTS) cells/kumosc_bias.spice cells/kumosc.spice
 	{ echo "* kumosc top level for LVS"; cat $(NETLISTS) cells/kumosc_bias.spice; \
 	  grep -v '^\.include' cells/kumosc.spice; } > $@
 
-# signoff writes Magic's npn13G2 with nx alone, so the self-heating that the schematics switch
-# off would be on in the extracted iconst, and its zero-current dummies stop the operating point.
-# Both configurations simulate Magic's netlist with selft=0 put back and the shorted dummies
-# left out (tools/pex.py).
+# Our own extracted netlists (tools/pex.py). signoff writes Magic's npn13G2 with nx alone, so the
+# self-heating that the schematics switch off would be on, and iconst's zero-current dummies stop
+# the operating point: selft=0 goes back and shorted dummies go. Series rppd strips and parallel
+# MOS units are merged as LVS merges them, which cuts the whole circuit's CPU time by about two
+# fifths. The top's flat extraction holds every block, iconst's npn13G2 too. Each configuration's
+# variable, set empty, gives Magic's own netlist, which this starts from.
 pex: build/pex/kumosc_iconst.spice build/pex/kumosc.spice
 
-build/pex/kumosc_iconst.spice: build/gds/kumosc_iconst.gds build/schematic/kumosc_iconst.spice tools/pex.py
-	signoff extract signoff/kumosc_iconst.toml -D iconst_netlist= --to build/pex/magic \
-	  --out build/signoff/pex kumosc_iconst
-	python3 tools/pex.py build/pex/magic/kumosc_iconst.spice $@
+PEX_kumosc = signoff/kumosc_top.toml -D top_netlist=
+PEX_kumosc_iconst = signoff/kumosc_iconst.toml -D iconst_netlist=
 
-# the top's flat extraction holds iconst's npn13G2 too
-build/pex/kumosc.spice: build/gds/kumosc.gds build/schematic/kumosc.spice tools/pex.py
-	signoff extract signoff/kumosc_top.toml -D top_netlist= --to build/pex/magic \
-	  --out build/signoff/pex_top kumosc
-	python3 tools/pex.py build/pex/magic/kumosc.spice $@
+build/pex/%.spice: build/gds/%.gds build/schematic/%.spice tools/pex.py
+	signoff extract $(PEX_$*) --to build/pex/magic --out build/signoff/pex_$* $*
+	python3 tools/pex.py build/pex/magic/$*.spice $@
 
 xschem/%.sch xschem/%.sym: cells/%.cir tools/cir2sch.py
 	python3 tools/cir2sch.py $< xschem

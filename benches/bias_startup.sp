@@ -14,7 +14,8 @@ Vcas ib_cas 0 1.0
 xloadg drain_g vg vdd vdd sg13_hv_pmos w=54u l=25u ng=27
 xloadc drain_c vgc vdd vdd sg13_hv_pmos w=32u l=25u ng=16
 
-.options method=gear reltol=1e-4
+* tolerances come from the configuration ([spice] options)
+.options method=gear
 
 .control
 set num_threads=1

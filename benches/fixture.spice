@@ -14,4 +14,5 @@ Crange range 0 0.5p
 Cload clk 0 50f
 xdut vdd 0 range clk kumosc
 
-.options method=gear reltol=1e-4
+* tolerances come from the configuration ([spice] options)
+.options method=gear

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vring vring 0 {vtap}
 Iilim 0 ilim 0.13u
 
-* complementary 1 MHz taps, each through an inverter sized as the ring's splitter drives TAP
+* complementary 1 MHz taps, each through a small inverter on the ring's supply
 Va ina 0 pulse(0 {vtap} 0 20n 20n 480n 1u)
 Vb inb 0 pulse({vtap} 0 0 20n 20n 480n 1u)
 XNA tap ina 0 0 sg13_hv_nmos w=3u l=0.45u ng=1 m=1

@@ -21,7 +21,8 @@ xmirror vdd 0 vg vgc ib_cas range range_s vring ilim kumosc_mirror
 Rring vring 0 650k
 xlimit ilim ilim 0 0 sg13_hv_nmos w=2u l=4u ng=1
 
-.options method=gear reltol=1e-4
+* tolerances come from the configuration ([spice] options)
+.options method=gear
 
 .control
 set num_threads=1

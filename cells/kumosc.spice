@@ -5,5 +5,4 @@ xbias VDD VSS VG VGC IB_CAS kumosc_bias
 xmirror VDD VSS VG VGC IB_CAS RANGE RANGE_S VRING ILIM kumosc_mirror
 xring VRING VSS RANGE_S TAP TAPB kumosc_ring
 xrestorer VDD VSS TAP TAPB ILIM CLK kumosc_restorer
-.include cells/kumosc_wires.spice
 .ends kumosc

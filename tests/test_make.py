@@ -7,12 +7,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def load(config):
+    """A configuration with its included files: their [library] keys and [[cell]] lists add up."""
+    text = tomllib.loads((ROOT / config).read_text())
+    included = text.get("include", [])
+    library, cells = dict(text.get("library", {})), list(text.get("cell", []))
+    for name in [included] if isinstance(included, str) else included:
+        part = load(name)
+        library.update(part["library"])
+        cells += part["cell"]
+    return {"library": library, "cell": cells}
+
+
 def views(config):
     """Every schematic and layout file that a configuration simulates."""
-    text = tomllib.loads((ROOT / config).read_text())
+    text = load(config)
     library = text["library"]
     files = {library["schematic"].format(cell=cell) for cell in library["cells"]}
-    files |= {cell[key] for cell in text.get("cell", []) for key in ("layout", "extracted") if key in cell}
+    files |= {cell[key] for cell in text["cell"] for key in ("layout", "extracted") if key in cell}
     if "layout" in library:
         files |= {library["layout"].format(cell=cell) for cell in library["cells"]}
     return files
@@ -32,5 +44,7 @@ def test_typical_builds_every_view_from_a_clean_tree(tmp_path):
                             text=True, env={**os.environ, "HOME": str(home)})
     assert result.returncode == 0, result.stdout + result.stderr
 
-    missing = sorted(name for name in views("signoff/kumosc.toml") if not (tmp_path / name).is_file())
+    wanted = views("signoff/kumosc.toml")
+    assert "build/pex/kumosc.spice" in wanted and "build/gds/kumosc.gds" in wanted
+    missing = sorted(name for name in wanted if not (tmp_path / name).is_file())
     assert not missing, f"make typical left these unbuilt: {missing}"
