@@ -1,13 +1,24 @@
 # kumosc build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
-SCHEMATICS := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
+# Leaf cells are xschem schematics. The regular arrays (mirror, ring) are typed out from their
+# device lists in cells/ by tools/cir2sch.py; the others are drawn in xschem.
+CELLS := $(basename $(notdir $(wildcard xschem/kumosc_*.sch)))
+TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
+DRAWN := $(filter-out $(TYPED),$(CELLS))
+SCHEMATICS := $(TYPED:%=xschem/%.sch) $(TYPED:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all schematics netlists gds pex test typical crossings clean
+.PHONY: all schematics netlists model gds pex test typical crossings pictures clean
 
-all: netlists
+all: netlists model
+
+# the behavioural model, compiled for ngspice
+model: build/model/kumosc.osdi
+
+build/model/kumosc.osdi: model/kumosc.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 schematics: $(SCHEMATICS)
 
@@ -18,7 +29,7 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(basename $(notdir $(wildcard layout/kumosc_*.py)))
 gds: $(LAYOUTS:%=build/gds/%.gds) build/gds/kumosc.gds
 
-build/gds/%.gds: layout/%.py layout/kit.py cells/%.cir
+build/gds/%.gds: layout/%.py layout/kit.py build/schematic/%.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
@@ -55,6 +66,15 @@ build/schematic/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/schematic $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# pictures of the drawn schematics for the docs
+pictures: $(DRAWN:%=doc/schematic_%.png)
+
+doc/schematic_%.png: xschem/%.sch xschem/%.sym
+	@mkdir -p build/svg $(HOME)/.xschem
+	cd xschem && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --svg --plotfile ../build/svg/$*.svg $*.sch
+	rsvg-convert -b white -w 1200 build/svg/$*.svg -o $@
 
 test:
 	python3 tools/cir2sch.py --check cells/*.cir

@@ -255,7 +255,24 @@ def test_startup_settle_time(tmp_path):
     write_clock(tmp_path / "startup.txt", edges, 0.5, vdd=2.7, ramp=10e-6)
     result = run_cli("startup", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"settle_us": pytest.approx(23.43, abs=0.005)}
+    found = figures(result.stdout)
+    assert found["settle_us"] == pytest.approx(23.43, abs=0.005)
+    # the settled 50% clock has no pulse under 40% of its period: CLK is fit from its first edge
+    assert found["short_until_us"] == pytest.approx(edges[0] * 1e6, abs=0.005)
+
+
+@pytest.mark.parametrize("early, late", [(0.12, 0.35), (0.35, 0.12)])
+def test_startup_short_pulses(tmp_path, early, late):
+    # a 1 MHz clock whose fourth and ninth high times are short
+    rising = 15e-6 + np.arange(30) * 1e-6
+    duty = np.full(30, 0.5)
+    duty[3], duty[8] = early, late
+    write_clock(tmp_path / "startup.txt", rising, duty, vdd=2.7, ramp=10e-6)
+    found = measure.startup(tmp_path)
+    assert found["min_pulse_ns"] == pytest.approx(120, abs=1)
+    assert found["min_pulse_pct"] == pytest.approx(12, abs=0.1)
+    # the last short pulse is the ninth high time, which ends that long after its rising edge
+    assert found["short_until_us"] == pytest.approx(23 + late, abs=0.005)
 
 
 def test_startup_fails_with_too_few_settled_periods(tmp_path):

@@ -14,6 +14,7 @@ STEADY_PERIODS = 1
 SETTLE_TOLERANCE = 0.02
 FINAL_PERIODS = 5
 HYSTERESIS = 0.1
+SHORT_PULSE = 0.4
 PLATEAU = np.linspace(0.25, 0.75, 21)
 
 TEMPERATURES = {"clk_-40.txt": -40.0, "clk_-10.txt": -10.0, "clk_27.txt": 27.0,
@@ -189,8 +190,30 @@ def settle_time(time, clk, vdd):
     return rise[first_good]
 
 
+def startup_pulses(time, clk, vdd):
+    """Shortest CLK high or low time during start-up, and when CLK is fit to clock logic.
+
+    short_until_us is the end of the last pulse shorter than SHORT_PULSE of the final period,
+    or the first edge when no pulse is that short.
+    """
+    rise, fall = crossings(time, clk, vdd)
+    periods = np.diff(rise)
+    if periods.size < FINAL_PERIODS:
+        raise MeasureError(f"only {periods.size} full periods, at least {FINAL_PERIODS} needed")
+    final = periods[-FINAL_PERIODS:].mean()
+    edges = np.sort(np.concatenate([rise, fall]))
+    pulses = np.diff(edges)
+    short = np.flatnonzero(pulses < SHORT_PULSE * final)
+    until = edges[short[-1] + 1] if short.size else edges[0]
+    return {"min_pulse_ns": pulses.min() * 1e9, "min_pulse_pct": pulses.min() / final * 100,
+            "short_until_us": until * 1e6}
+
+
 def startup(folder):
-    return {"settle_us": settle_time(*load(folder / "startup.txt")) * 1e6}
+    waveform = load(folder / "startup.txt")
+    figures = {"settle_us": settle_time(*waveform) * 1e6}
+    figures.update(startup_pulses(*waveform))
+    return figures
 
 
 def event_time(path):
