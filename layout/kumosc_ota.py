@@ -5,13 +5,19 @@ from pathlib import Path
 
 from kit import Sheet, finish, new_layout, pya
 
-# RZ and CC are drawn at the sizes in the device list, so a change there reaches the layout
-DEVICES = (Path(__file__).resolve().parents[1] / "cells" / "kumosc_ota.cir").read_text()
+# RZ and CC are drawn at the sizes in the schematic's netlist, so a change there reaches the layout
+NETLIST = Path(__file__).resolve().parents[1] / "build" / "schematic" / "kumosc_ota.spice"
+if not NETLIST.is_file():
+    sys.exit(f"{NETLIST} is missing: make builds it from xschem/kumosc_ota.sch")
+DEVICES = NETLIST.read_text()
+MICRONS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
 
 
 def size(device, name):
-    line = re.search(rf"^{device} .*$", DEVICES, re.M).group(0)
-    return float(re.search(rf"\b{name}=([\d.]+)u", line).group(1))
+    """A device's parameter in um, from its line in the netlist (w=31u, w=3.1e-05 and such)."""
+    line = re.search(rf"^x{device}\s.*$", DEVICES, re.M | re.I).group(0)
+    number, scale = re.search(rf"\b{name}=([\d.]+(?:e[-+]?\d+)?)([mun]?)(?=\s|$)", line, re.I).groups()
+    return round(float(number) * MICRONS[scale.lower()], 6)
 
 
 layout, top = new_layout("kumosc_ota")
