@@ -70,11 +70,15 @@ build/schematic/%.spice: xschem/%.sch xschem/%.sym
 # pictures of the drawn schematics for the docs
 pictures: $(DRAWN:%=doc/schematic_%.png)
 
+# the restorer's sheet holds 70 devices with their notes, which stay legible only at this width
+PICTURE_WIDTH := 1200
+doc/schematic_kumosc_restorer.png: PICTURE_WIDTH := 3000
+
 doc/schematic_%.png: xschem/%.sch xschem/%.sym
 	@mkdir -p build/svg $(HOME)/.xschem
 	cd xschem && xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
 	  --svg --plotfile ../build/svg/$*.svg $*.sch
-	rsvg-convert -b white -w 1200 build/svg/$*.svg -o $@
+	rsvg-convert -b white -w $(PICTURE_WIDTH) build/svg/$*.svg -o $@
 
 test:
 	python3 tools/cir2sch.py --check cells/*.cir
