@@ -9,7 +9,7 @@ DRAWN := $(filter-out $(TYPED),$(CELLS))
 SCHEMATICS := $(TYPED:%=xschem/%.sch) $(TYPED:%=xschem/%.sym)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all schematics netlists model gds pex test typical crossings pictures clean
+.PHONY: all schematics netlists model gds pex test typical crossings records plots pictures clean
 
 all: netlists model
 
@@ -29,9 +29,11 @@ PYTHON_EXE ?= python3
 LAYOUTS := $(basename $(notdir $(wildcard layout/kumosc_*.py)))
 gds: $(LAYOUTS:%=build/gds/%.gds) build/gds/kumosc.gds
 
+# The kit's PCell library writes and deletes a fixed file in TMPDIR, so parallel layout jobs
+# each get a folder of their own.
 build/gds/%.gds: layout/%.py layout/kit.py build/schematic/%.spice
-	@mkdir -p build/gds
-	$(PYTHON_EXE) $< $@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) $< $@
 
 # the top level places the blocks' GDS and reads their port labels
 build/gds/kumosc.gds: layout/kumosc.py layout/kit.py $(LAYOUTS:%=build/gds/%.gds)
@@ -71,7 +73,7 @@ build/schematic/%.spice: xschem/%.sch xschem/%.sym
 pictures: $(DRAWN:%=doc/schematic_%.png)
 
 # the restorer's sheet holds 70 devices with their notes, which stay legible only at this width
-PICTURE_WIDTH := 1200
+PICTURE_WIDTH := 2000
 doc/schematic_kumosc_restorer.png: PICTURE_WIDTH := 3000
 
 doc/schematic_%.png: xschem/%.sch xschem/%.sym
@@ -86,13 +88,25 @@ test:
 
 # the oscillator at the typical corner, both ranges
 SIGNOFF ?= signoff
-typical: netlists gds pex
+typical: netlists model gds pex
 	$(SIGNOFF) sim signoff/kumosc.toml frequency --corner tt --samples 0
 	$(SIGNOFF) sim signoff/kumosc.toml current --corner tt
 
 # each block's shortest bench at the crossings the sign-off corners leave out (not in CI)
 crossings: netlists gds pex
 	signoff run signoff/crossings/kumosc_crossings.toml | tee build/crossings.log
+
+# the model's records (not in CI): the model bench at every corner and range, then the fitted
+# model over temperature in 1 C steps and the count of a 1 ms timer
+records: netlists model gds pex
+	$(SIGNOFF) sim signoff/kumosc.toml model
+	python3 tools/model_records.py build/signoff/kumosc.sim.model/spec/model doc/records
+
+# the datasheet's plots, from a whole sign-off run's folders (RUN) and the model's records
+RUN ?= build/signoff/kumosc
+plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 tools/plots.py $(RUN) doc/records doc/plots
 
 clean:
 	rm -rf build

@@ -17,14 +17,16 @@
 .nodeset v(xdut.xbias.xota1.x)=0.7 v(xdut.xbias.xota1.z)=0.7
 .nodeset v(xdut.xbias.xota2.x)=0.7 v(xdut.xbias.xota2.z)=0.7
 
-* Settling from the DC point (runs of 6 us in the low range and 2.5 us in the high range,
-* extracted mirror, ring and restorer, at tt, ss_cold and ff_hot): every period that starts after
-* tsettle is within 0.01% of the last period of the run. The window holds one whole period
-* between like edges of either kind wherever the first edge falls, one and a half periods of
-* a 0.8 MHz clock in the low range and of a 2.8 MHz clock in the high range. One period and
-* not six keeps the sign-off near its CPU budget: the period repeats within 10 ppm from one
-* period to the next, and each period holds one set and one reset of the restorer's latch, so
-* every figure of the steady benches is there.
+* Settling from the DC point (runs of 6 us in the low range and 2.5 us in the high range of the
+* top's reduced extraction, at tt 27 C, ss_cold -40 C and ff_hot 85 C, and ss 85 C in the low
+* range): only the first period is off, by 0.3 to 3.3%. In the low range every period that starts
+* after tsettle is within 0.01% of the last period of the run; in the high range within 0.02%,
+* the bias still drifting by 130 ppm at ff_hot, and the duty cycle within 0.01%. The window holds
+* one whole period between like edges of either kind wherever the first edge falls, one and a
+* half periods of a 0.8 MHz clock in the low range and of a 2.8 MHz clock in the high range. One
+* period and not six keeps the sign-off near its CPU budget: the period repeats within 10 ppm
+* from one period to the next, and each period holds one set and one reset of the restorer's
+* latch, so every figure of the steady benches is there.
 
-.csparam tsettle={1.5u - range*0.5u}
+.csparam tsettle={1.5u - range*0.8u}
 .csparam twindow={1.9u - range*1.35u}

@@ -1,5 +1,7 @@
 # kumosc_mirror layout, placed from the kit's PCells
+import re
 import sys
+from pathlib import Path
 
 from kit import Sheet, finish, new_layout, pya
 
@@ -45,6 +47,20 @@ def stub_to_track(net, x, y):
     track_x[net].append(x)
 
 
+# unit nets from the schematic's netlist, so a unit rewired there is rewired here too
+NETLIST = Path(__file__).resolve().parents[1] / "build" / "schematic" / "kumosc_mirror.spice"
+UNITS = {match.group(1): (match.group(2), match.group(3)) for match in re.finditer(
+    r"^X(M\w+) (\w+) (\w+) \w+ \w+ sg13_hv_pmos w=2u l=25u ng=1 m=1$",
+    NETLIST.read_text(), re.M)}
+
+
+def unit_nets(name):
+    """Drain and gate of a 2u/25u unit of the schematic."""
+    if name not in UNITS:
+        sys.exit(f"kumosc_mirror: no 2u/25u unit {name} in {NETLIST}")
+    return UNITS[name]
+
+
 # unit row
 # Every slot holds one 2u/25u unit, turned so that the source is at the bottom and the drain
 # at the top. The constant and CTAT units of each range have their centroid on the middle
@@ -56,9 +72,8 @@ LOWER = {"DL": 26.6, "DH": 27.4, "VB1": 28.2, "DIL": 29.0, "DIH": 29.8, "DDP": 3
 # L and H range, K constant, T CTAT, O bias, limit and driver units
 PATTERN = ("O O O HK LK HT HK HT HK LT HT HK HT LK HK HT HK LT HK HT LT O "
            "HK HT HK LK HK HT HK LK HT HK HT HK LK HT HK HT LT HK O O O").split()
-GROUPS = {"LK": ("DL", "VG"), "LT": ("DL", "VGC"), "HK": ("DH", "VG"), "HT": ("DH", "VGC")}
-OTHERS = iter([("MDB", "NBIAS"), ("MB1", "VB1"), ("MIH1", "DIH"), ("MIL1", "DIL"),
-               ("MIH2", "DIH"), ("MIH3", "DIH"), ("MDP1", "DDP")])
+GROUPS = {"LK": "MKL", "LT": "MTL", "HK": "MKH", "HT": "MTH"}
+OTHERS = iter(["MDB", "MB1", "MIH1", "MIL1", "MIH2", "MIH3", "MDP1"])
 DUMMIES = 2
 for group in GROUPS:
     positions = [index for index, kind in enumerate(PATTERN) if kind == group]
@@ -76,6 +91,7 @@ def gate_tab(x, width, y):
 
 
 slots = ["VDD"] * DUMMIES + PATTERN + ["VDD"] * DUMMIES
+count = dict.fromkeys(GROUPS, 0)
 for index, kind in enumerate(slots):
     x = index * UNIT_PITCH
     turned_unit(x, 2, 25)
@@ -87,10 +103,11 @@ for index, kind in enumerate(slots):
         rect("m1", x + 1.105, 0.82, x + 2.35, 1.18)
         continue
     if kind == "O":
-        name, drain = next(OTHERS)
-        gate = "VB1" if name == "MB1" else "VG"
+        name = next(OTHERS)
     else:
-        drain, gate = GROUPS[kind]
+        count[kind] += 1
+        name = f"{GROUPS[kind]}{count[kind]}"
+    drain, gate = unit_nets(name)
     rect("m1", x + 0.895, 25.45, x + 1.105, LOWER[drain])
     via1(x + 1.0, LOWER[drain])
     if gate == "VB1":

@@ -12,11 +12,13 @@ def load(config):
     text = tomllib.loads((ROOT / config).read_text())
     included = text.get("include", [])
     library, cells = dict(text.get("library", {})), list(text.get("cell", []))
+    osdi = list(text.get("spice", {}).get("osdi", []))
     for name in [included] if isinstance(included, str) else included:
         part = load(name)
         library.update(part["library"])
         cells += part["cell"]
-    return {"library": library, "cell": cells}
+        osdi += part["osdi"]
+    return {"library": library, "cell": cells, "osdi": osdi}
 
 
 def views(config):
@@ -25,6 +27,7 @@ def views(config):
     library = text["library"]
     files = {library["schematic"].format(cell=cell) for cell in library["cells"]}
     files |= {cell[key] for cell in text["cell"] for key in ("layout", "extracted") if key in cell}
+    files |= set(text["osdi"])
     if "layout" in library:
         files |= {library["layout"].format(cell=cell) for cell in library["cells"]}
     return files
@@ -46,5 +49,6 @@ def test_typical_builds_every_view_from_a_clean_tree(tmp_path):
 
     wanted = views("signoff/kumosc.toml")
     assert "build/pex/kumosc.spice" in wanted and "build/gds/kumosc.gds" in wanted
+    assert "build/model/kumosc.osdi" in wanted
     missing = sorted(name for name in wanted if not (tmp_path / name).is_file())
     assert not missing, f"make typical left these unbuilt: {missing}"

@@ -55,3 +55,11 @@ def test_missing_cells_and_empty_folder_fail(tmp_path):
 def test_command_fails_without_folders(tmp_path, capsys):
     assert netlists.main([str(tmp_path)]) == 1
     assert "netlists: FAIL" in capsys.readouterr().out
+
+
+def test_model_bench_with_top_and_blocks_passes(tmp_path):
+    run(tmp_path, "model", "tt_range_0", TOP + BIAS.replace("bench stability", "bench model"),
+        deck=False)
+    lines, problems = netlists.check(tmp_path)
+    assert problems == []
+    assert any("model: kumosc (the project), kumosc_iconst (the project)" in line for line in lines)

@@ -5,7 +5,7 @@ signoff writes each run's cells into cells.spice, under a line '* CELL, extracte
 project' or '* CELL, extracted by Magic'. For a configuration of kind models its table names
 every row's netlist only as 'configured', so this reads the run folders instead. It fails when a
 run folder has no cells.spice, when a cell there is not an extraction, or when a whole-circuit
-bench (one whose cells hold the top) got any netlist but the project's extraction of the top.
+bench (one whose cells hold the top) got any netlist of the top but the project's extraction.
 
     python3 tools/netlists.py build/signoff/kumosc [build/signoff/kumosc_skews ...]
 """
@@ -58,8 +58,9 @@ def check(folder):
             if source is None:
                 problems.append(f"{cells_file}: {cell} is not an extraction")
             seen[bench][cell].add(source)
-        if TOP in cells and (cells[TOP] != "the project" or len(cells) != 1):
-            problems.append(f"{cells_file}: the top is not the project's flat extraction alone")
+        # the model bench gets the blocks' own extractions beside the top's, for its fit
+        if TOP in cells and cells[TOP] != "the project":
+            problems.append(f"{cells_file}: the top is not the project's flat extraction")
     lines = []
     for bench, cells in sorted(seen.items()):
         what = ", ".join(f"{cell} ({' and '.join(sorted(str(s) for s in sources))})"
