@@ -254,8 +254,10 @@ temperatures.
      - Start-up: CLK gives pulses of 87 and 93 ns (17% of the final half period) about 18 us
        after the ramp starts.
      - moderate
-     - None in the circuit. The datasheet will state from when CLK may clock logic.
-     - later, with the datasheet (pending).
+     - None in the circuit. The start-up bench prints the shortest pulse and the end of the
+       last pulse shorter than 40% of the final period (22.9 ns and 20.1 us at worst), and the
+       datasheet asks for logic to be held in reset for 25 us after the ramp begins.
+     - startup bench at every corner, both temperature ends, now (figures printed, no row).
    * - 17
      - Crossings: ss transistors against fast passives at 2.7 V spread 3.20% in the low range,
        above the documented worst.

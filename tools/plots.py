@@ -99,16 +99,17 @@ def frequency_supply(run, out):
         supplies = sorted(float(name.stem[4:]) for name in folder.glob("clk_*.txt"))
         if not supplies:
             raise PlotError(f"{folder} holds no CLK records")
-        freqs = [measure.clock(*measure.load(folder / f"clk_{supply:g}.txt"))["freq_mhz"]
-                 for supply in supplies]
-        axis.plot(supplies, freqs, "o-", color=COLOURS[where["corner"]], ms=3, lw=1,
+        freqs = np.array([measure.clock(*measure.load(folder / f"clk_{supply:g}.txt"))["freq_mhz"]
+                          for supply in supplies])
+        middle = freqs[np.argmin(np.abs(np.array(supplies) - 3.15))]
+        axis.plot(supplies, (freqs / middle - 1) * 100, "o-", color=COLOURS[where["corner"]], ms=3, lw=1,
                   alpha=0.4 + 0.3 * (where["temp"] + 40) / 125,
                   label=f"{where['corner']} {where['temp']:g} C")
     for high, axis in enumerate(axes):
         axis.set_title(RANGE_NAMES[high])
         axis.set_xlabel("VDD (V)")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("CLK frequency (MHz)")
+    axes[0].set_ylabel("frequency change from 3.15 V (%)")
     axes[1].legend(fontsize=6, ncol=3)
     figure.suptitle("extracted layout (supply bench)", fontsize=8)
     save(figure, out, "frequency_supply")
@@ -160,6 +161,7 @@ def duty(run, skews, out):
                       lw=5, solid_capstyle="butt")
     for high, axis in enumerate(axes):
         axis.axhspan(40, 60, color="0.9", zorder=0)
+        axis.set_ylim(35, 65)
         axis.set_title(RANGE_NAMES[high])
         axis.tick_params(axis="x", labelsize=7)
         axis.grid(alpha=0.3, axis="y")

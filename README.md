@@ -30,59 +30,66 @@ crossings into a rail-to-rail clock. kumosc runs from 2.7 to 3.6 V over -40 to 8
 
 ## Results
 
-The figures below were printed by the whole sign-off of `signoff/kumosc.toml` in a fresh
-clone of commit 1605ff6 with an empty HOME on 2026-12-26 (`.ci/run`, started 00:27 UTC,
-SIGNOFF OPEN). Every block is simulated from its own extracted layout, and the wires between
-blocks from the loads of the drawn top in `cells/kumosc_wires.spice`. Rows that are not met are
-listed in `signoff/pending` with their best figure.
+The figures below were printed by the whole sign-off in a fresh clone of commit d6a7baf with an
+empty HOME on 2026-12-26 (`.ci/run`, 03:59 to 04:19 UTC, nothing else running), in which every
+configuration ended in SIGNOFF PASS. The whole-circuit benches simulate the flat extraction of
+the drawn top, so every block and every wire between blocks is extracted; the stability, bias
+start-up and model benches simulate each block's own extraction. `doc/datasheet.md` gives
+every row with its corner, the operating conditions and the curves.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Frequency, low range | 0.95 to 1.05 MHz | 1.003 MHz | tt | met |
-| Frequency, high range | 3.8 to 4.2 MHz | 4.040 MHz | tt | met |
-| Temperature spread | at most 7% (stretch 2% at tt) | 2.43%, and 0.36 to 0.96% at tt | ss_cold, low range, 2.7 V | met, stretch met |
+| Frequency, low range | 0.95 to 1.05 MHz | 1.004 MHz | tt | met |
+| Frequency, high range | 3.8 to 4.2 MHz | 4.043 MHz | tt | met |
+| Temperature spread | at most 7% (stretch 2% at tt) | 2.46%, and at most 0.99% at tt | ss_cold, low range, 2.7 V | met, stretch met |
 | Supply change | at most 5% | 0.17% | ff_hot, high range, 85 C | met |
 | Supply current, low range | at most 10 uA (stretch 6 uA) | 6.55 uA | tt | met, stretch not met |
-| Supply current, high range | at most 16 uA | 15.32 uA | tt | met |
-| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 47.8 us | ss_cold, 85 C | met |
-| Mismatch, sigma over mean | at most 3% | 1.34% over 30 samples | tt | met |
-| Duty cycle, typical | 45 to 55% | 52.1 to 52.2% | tt | met |
-| Duty cycle, every corner | 40 to 60% | 51.7 to 52.2% | tt, low range | met |
+| Supply current, high range | at most 16 uA | 15.33 uA | tt | met |
+| Start-up, 0 to 2.7 V in 10 us | at most 150 us | 47.7 us | ss_cold, 85 C | met |
+| Mismatch, sigma over mean | at most 3% | 1.65% over 30 samples | tt | met |
+| Duty cycle, typical | 45 to 55% | 52.0 to 52.1% | tt | met |
+| Duty cycle, every corner | 40 to 60% | 51.6 to 52.1% | tt, low range | met |
 | Output swing | at least 95% of VDD | 100% | every corner | met |
 | Phase margin, constant loop | at least 45 deg | 55.3 deg | ff_hot | met |
 | Gain margin, constant loop | at least 10 dB | 14.3 dB | ss_cold | met |
-| Phase margin, CTAT loop | at least 45 deg | 94.4 deg | ff_hot | met |
+| Phase margin, CTAT loop | at least 45 deg | 94.5 deg | ff_hot | met |
 | Gain margin, CTAT loop | at least 10 dB | 15.8 dB | ss_cold | met |
-| Bias start-up, 10 us ramp | at most 50 us | 48.6 us | ss_cold, 85 C | met |
+| Bias start-up, 10 us ramp | at most 50 us | 48.7 us | ss_cold, 85 C | met |
 | Bias start-up, 1 ms ramp | at most 50 us | 0 us | every corner | met |
 | Largest npn13G2 VCE | at most 1 V | 0.72 V | tt, -40 C | met |
 | OTA headroom, constant loop | at least 0.1 V above VDSsat | 0.43 V | ff_hot | met |
 | OTA headroom, CTAT loop | at least 0.1 V above VDSsat | 0.41 V | ff_hot | met |
 | CTAT share of the ring current | at most 0.5 | 0.218 | tt | met |
+| Model against transistors | at most 2% | 0.76% (supply current 0.34%) | ff_hot, high range | met |
 | Restorer latch pulse | at most 25 ns | 1.28 ns | ss_cold, high range | met |
 | Restorer latch overlap | 0 ns | 0 ns | every corner | met |
-| Supply step at -40 C, shortest pulse | at least 40% | 48.7% | 3.0 to 2.9 V | met |
-| Supply step at -40 C, recovery | at most 20 us | 6.1 us | 3.6 to 2.7 V | met |
-| RANGE toggle at -40 C, shortest pulse | at least 40% | 47.6% (48.7% from high to low) | low to high | met |
+| Supply step at -40 C, shortest pulse | at least 40% | 48.6% | 3.6 to 2.7 V | met |
+| Supply step at -40 C, recovery | at most 20 us | 8.1 us | 3.6 to 2.7 V | met |
+| RANGE toggle at -40 C, shortest pulse | at least 40% | 47.7% (48.8% from high to low) | low to high | met |
 | RANGE toggle at -40 C, settling | at most 25 us | 21.6 us (10.8 us from high to low) | low to high | met |
-| Bias start-up at -40 C over 30 samples | at most 50 us | 41.1 us | tt, sample 28 | met |
+| Bias start-up at -40 C over 30 samples | at most 50 us | 41.8 us | tt, sample 15 | met |
 | LU.b, every drawn block | at most 20 um | 17.3 um | OTA | met |
 | Wide-metal spacing, every drawn block | 0 | 0 | | met |
-| Model against transistors | at most 2% | none | | no model yet |
 
-The same run's other configurations all ended in SIGNOFF PASS. At the process skews
-(`signoff/kumosc_skews.toml`, sf and fs transistors with fast passives, both ranges, both
-supply ends, five temperatures each) the spread was at most 3.50% (sf, low range, 2.7 V),
-and the duty cycle stayed within 48.4% (fs, high range, 3.6 V) and 54.1% (sf, high range,
-2.7 V). The drawn top level's own configuration gave 1.004 MHz and 4.043 MHz at tt on its
-flat extraction. Each block's own row is given under Layout, and the crossing runs outside CI
-are in `doc/crossings.rst`. Every transient and operating point of the run finished, and none
-of its run logs holds "timestep too small" or an aborted run. The start-up bench's final
-frequency, from the last five periods before 60 us, was within 0.35% of the steady frequency
-of the spread bench at the same corner and temperature (ss_cold, 85 C, where the bias still
-moves by 0.5% in the last 10 us; tt and ff_hot within 0.21%). The mismatch draws depend on
-the devices in the netlist, since the kit draws a value for every cap_cmim and resistor strip
-as well, so the mismatch figure is not comparable sample by sample with earlier runs.
+At the process skews (`signoff/kumosc_skews.toml`, sf and fs transistors with fast passives,
+both ranges, both supply ends, five temperatures each) the spread was at most 3.54% (sf, low
+range, 2.7 V), and the duty cycle stayed within 48.3% (fs, high range, 3.6 V) and 53.9% (sf,
+high range, 2.7 V). The drawn top's own configuration gave 1.004 MHz and 4.043 MHz at tt.
+Each block's own row is given under Layout, and the crossing runs outside CI are in
+`doc/crossings.rst`. The planted faults were all caught: the OTA's Miller capacitor a tenth of
+its side by the constant loop's phase margin, the mirror's CTAT unit on the constant gate line
+by the low-range frequency, and the ring's range-finger drains left off their strap by the
+ring's LVS.
+
+The start-up bench's final frequency, from the last five periods before 60 us, was within 0.37%
+of the steady frequency of the spread bench at the same corner and temperature (ss_cold, 85 C,
+where the bias still moves in the last 10 us; within 0.26% at tt and 85 C and 0.21% at ff_hot
+and 85 C, and within 0.003% at -40 C). During start-up CLK gives short pulses: the shortest was
+22.9 ns (ff_hot, -40 C), and the last pulse shorter than 40% of the final period ended at most
+20.1 us after the ramp began (ss_cold, 85 C). The datasheet says from when CLK may clock logic.
+The mismatch draws depend on the devices in the netlist, since the kit draws a value for every
+MOS unit, cap_cmim and resistor strip, so the mismatch figure is not comparable sample by
+sample with runs on other netlists.
 
 ## Clock path
 
@@ -145,19 +152,25 @@ was redrawn with fewer fingers: the whole sign-off started at 16:45 UTC for ten 
 
 | Cell | Source | Contents | Layout |
 |---|---|---|---|
-| kumosc_ota | `cells/kumosc_ota.cir` | two-stage Miller OTA, used in both bias loops | `layout/kumosc_ota.py`, 120.0 by 71.2 um |
-| kumosc_iconst | `cells/kumosc_iconst.cir` | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | `layout/kumosc_iconst.py`, 313.0 by 175.9 um |
-| kumosc_ctat | `cells/kumosc_ctat.cir` | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | `layout/kumosc_ctat.py`, 111.3 by 99.3 um |
-| kumosc_mirror | `cells/kumosc_mirror.cir` | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 157.3 by 72.0 um |
-| kumosc_ring | `cells/kumosc_ring.cir` | five stages with range fingers, n1 and n2 as TAP and TAPB | `layout/kumosc_ring.py` |
-| kumosc_restorer | `cells/kumosc_restorer.cir` | PMOS input pair on ILIM, mirrored pull-downs, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py` |
+| kumosc_ota | `xschem/kumosc_ota.sch` (drawn) | two-stage Miller OTA, used in both bias loops | `layout/kumosc_ota.py`, 120.0 by 71.2 um |
+| kumosc_iconst | `xschem/kumosc_iconst.sch` (drawn) | current-mode constant current (ΔVBE/R1 + VBE/R2), start-up, bias outputs | `layout/kumosc_iconst.py`, 313.0 by 175.9 um |
+| kumosc_ctat | `xschem/kumosc_ctat.sch` (drawn) | \|VTHp\| extractor, NMOS follower onto R3, ten-unit CTAT master | `layout/kumosc_ctat.py`, 111.3 by 99.3 um |
+| kumosc_mirror | `cells/kumosc_mirror.cir` (typed out) | cascoded summing mirror, range switches with a slow cascode gate, RANGE_S driver, ILIM | `layout/kumosc_mirror.py`, 157.3 by 72.0 um |
+| kumosc_ring | `cells/kumosc_ring.cir` (typed out) | five stages with range fingers, n1 and n2 as TAP and TAPB | `layout/kumosc_ring.py` |
+| kumosc_restorer | `xschem/kumosc_restorer.sch` (drawn) | PMOS input pair on ILIM, mirrored pull-downs, ILIM-limited cross-coupled load, buffered fall keepers, SR latch, output stage | `layout/kumosc_restorer.py` |
 | kumosc_bias | `cells/kumosc_bias.spice` | iconst, ctat and their two OTAs (hand-written) | placed by the top |
 | kumosc | `cells/kumosc.spice` | top level (hand-written) | `layout/kumosc.py`, 497.3 by 426.9 um |
 
-Each leaf cell is written as a short device list in `cells/*.cir`, with the reason for each
-size beside the device. `tools/cir2sch.py` types it out as the xschem schematic and symbol in
-`xschem/`, which are committed beside it, and xschem netlists the schematics into
-`build/schematic/`. `make test` fails when a schematic is out of date with its device list.
+The OTA, iconst, ctat and restorer are drawn in xschem with wires, with the reason for each size
+beside the device, and are edited there. `make pictures` renders them to
+`doc/schematic_<cell>.png` (xschem's SVG export and `rsvg-convert`, from the Debian package
+librsvg2-bin). The mirror and the ring are regular arrays of units, so each is a short device
+list in `cells/*.cir` that `tools/cir2sch.py` types out as the xschem schematic and symbol in
+`xschem/`. Those two schematics are generated, say so in their title, and are committed beside
+their device lists, and `make test` fails when one is out of date. xschem netlists every
+schematic into `build/schematic/`. The OTA's and the mirror's layout scripts read their
+capacitor, resistor and unit wiring from these netlists, so a change in the schematic reaches
+the layout.
 
 ## Layout
 
@@ -189,12 +202,16 @@ mirror's cascodes and ctat's extractor MX3 are drawn with few, long fingers. The
 drawn as unit strips in series (R1, R2a and R2b in 300 um units in iconst, R3 in 25 strips in
 ctat, RZ in 50 strips in the OTA), which LVS merges. In ctat the strips are shortened by the
 6.5 um that their extra end contacts are worth, so the chain keeps the resistance of the single
-device of the schematic. Magic writes npn13G2 without the schematics' `selft=0`, and iconst's
-28 dummy npn13G2 then stop the operating point, so iconst and the top are simulated from a
-netlist of our own: `make pex` takes Magic's extraction, leaves out the devices whose
-terminals are all on one net (as LVS does) and puts back `selft=0` on every npn13G2 (Design
-failures, Extracted npn13G2 with self-heating). signoff checks that netlist against the
-schematic.
+device of the schematic.
+
+`make pex` has signoff extract each drawn cell with Magic and then reduces the netlist as LVS
+reduces it (`tools/pex.py`): devices whose terminals are all on one net (the dummies) are left
+out, `selft=0` goes back on every npn13G2, which Magic writes without it and whose self-heating
+then stops iconst's operating point (Design failures, Extracted npn13G2 with self-heating),
+parallel MOS units of one size on the same four nets become one instance with `m`, and series
+rppd strips are merged in pairs (Design failures, CPU time with every block extracted, and
+Whole resistor chains merged into one strip). The npn13G2 units stay apart, since the kit draws
+each one's area mismatch. signoff checks the reduced netlist against the schematic.
 
 The top level `layout/kumosc.py` places the six blocks' GDS as cells, the OTA twice. OTA1,
 ctat, OTA2, the mirror, and the ring with the restorer stand in one column with their pins
@@ -204,19 +221,62 @@ In the channel every net has a Metal2 column of its own. The ring's taps run on 
 onto the restorer's, which is mirrored so that the two never cross. VDD and VSS are TopMetal2
 rails along the top and bottom with a drop to every block, and RANGE and CLK are labelled at the
 channel. `signoff/kumosc_top.toml` checks the top's DRC, its LVS against the hand-written top
-without the estimated wires (`build/schematic/kumosc.spice`), and the CLK frequency at tt in both
-ranges on the top's flat extraction. The whole-circuit configuration simulates each block's own
-extraction, with the wire loads between blocks in `cells/kumosc_wires.spice` taken from the
-drawn top (its extracted capacitance on each net less the blocks' own).
+(`build/schematic/kumosc.spice`), and the CLK frequency at tt in both ranges. The whole-circuit
+benches simulate the top's flat extraction, so every block and every wire between blocks is as
+drawn. The stability, bias start-up and model benches instantiate blocks and get each block's
+own extraction (`signoff/kumosc.cells.toml`). signoff's table names every row's netlist only as
+"configured" for a configuration of kind models, so `.ci/run` reads the run folders' cells.spice
+with `tools/netlists.py`, which fails unless every bench got an extraction and every
+whole-circuit bench the top's.
+
+## Behavioural model
+
+`model/kumosc.va` is a Verilog-A model of the whole clock, compiled by OpenVAF (`make model`) and
+loaded by ngspice. It gives CLK and the supply current against temperature, supply and RANGE,
+in continuous time only. A phase node integrates the frequency (its `ddt` term), and CLK is a
+smooth square wave of that phase, so a transient with `uic` gives the clock. The equations
+follow the circuit. Each master unit current is a quadratic in temperature times a linear term
+in supply. The ring feed is five constant and four CTAT units (times four in the high range)
+times a mirror gain. The ring settles at VRING = vring + vring_t (T - 27 C) +
+n VT ln(I / I_ref), its frequency is I / (5 C_eff VRING), and the supply current is the feed plus
+a bias overhead plus the charge that CLK and the restorer move each period.
+
+The model bench (`tools/model_bench.py`, in the whole-circuit configuration) fits the
+coefficients at each corner and range from block runs of its own, on the blocks' extractions.
+The bias deck (`benches/model_bias.spice`) runs the bias blocks with the mirror, with VRING held
+at 0.6 V and ILIM into a copy of the restorer's limit diode, at five temperatures and three
+supplies, and reads one master unit's current of each kind from a copy of the unit. The ring
+deck (`benches/model_ring.spice`) feeds the ring and restorer from a current source with the
+mirror's decoupling capacitor, at the feed that the bias gives at -40, 27 and 85 C and at 0.7
+and 1.4 times the 27 C feed. `tools/model_fit.py` fits the coefficients by least squares. The
+bench then runs the compiled model and the whole extracted circuit at five temperatures at the
+corner's own supply, and prints the largest frequency error (`error_pct`, the model row, at
+most 2%) and the largest supply-current error. The whole-circuit runs are only compared with the
+model and never fitted to.
+
+Two records use the fitted model alone, outside CI: `make records` runs the model bench at
+every corner and range and then sweeps the model from -40 to 85 C in 1 C steps at 2.7 and 3.6 V,
+counting the periods of a 1 ms timer from the phase node (`tools/model_records.py`). Its results
+are committed in `doc/records/` (the data as CSV, and the two plots with the model's error band
+beside each curve), made on the tree of commit d6a7baf. Over -40 to 85 C and both supply ends
+the 1 ms count stays within 0.9% of its 27 C count at tt, 1.6% at ss_cold and 1.3% at ff_hot.
+The model reads 0.2 to 0.8% above the extracted clock at every corner and temperature, most
+near 27 C. We have not looked into where this offset comes from.
+
+The second planted circuit fault (`tests/faults/mirror_ctat_on_vg.patch`) wires one of the
+mirror's low-range CTAT units to the constant gate line, which moves the share of CTAT current
+that the model's equations count on. LVS still passes, since the mirror's layout takes each
+unit's nets from the schematic, and the freq_low row catches it.
 
 ## Use
 
-The project needs xschem, ngspice, KLayout with the kit's PCells (`$PYTHON_EXE`), Python 3 with
-numpy, pytest and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command installed on this machine (`signoff help`).
+The project needs xschem, ngspice, OpenVAF, KLayout with the kit's PCells (`$PYTHON_EXE`),
+Python 3 with numpy, pytest and the klayout module (matplotlib for the plots), the IHP SG13G2
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine
+(`signoff help`).
 
 Run the oscillator at the typical corner in both ranges, printing frequency, duty cycle and
-supply current (the target builds the netlists, layouts and extractions it needs):
+supply current (the target builds the netlists, model, layouts and extractions it needs):
 
     make typical
 
@@ -230,6 +290,15 @@ Run each block's shortest bench at the crossings that the sign-off corners leave
 
     make crossings
 
+Fit the model at every corner and range and write its temperature sweep and timer count to
+`doc/records/` (about 15 CPU-minutes, not part of CI), then draw the datasheet's plots from a
+whole sign-off run in `build/signoff/kumosc` and those records, and the drawn schematics'
+pictures:
+
+    make records
+    make plots
+    make pictures
+
 The whole sign-off is `signoff run` on every configuration in `signoff/`, which `.ci/run`
 calls after building everything from source. Its last line is SIGNOFF PASS, OPEN, PARTIAL or
 FAIL, and only SIGNOFF PASS is signed off. OPEN means that everything that failed is listed
@@ -240,10 +309,13 @@ in `signoff/pending`.
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` at each corner of the
 specification. The top-level benches find the operating point with ring node n4 held low and
 the restorer held in the state that follows (A high, B low, Q low, QB high), release it at
-t = 0, wait 1.5 us (low range) or 1 us (high range), after which every period is within 0.01%
-of the settled one at tt, ss_cold and ff_hot (runs of 6 and 2.5 us), and measure one whole
-period between like edges of either kind, which needs one and a half periods of record. The
-start-up bench measures ten periods after the clock has settled. The supply-step and
+t = 0, wait 1.5 us (low range) or 0.7 us (high range), and measure one whole period between
+like edges of either kind, which needs one and a half periods of record. In runs of 6 and 2.5
+us on the top's reduced extraction at tt, ss_cold and ff_hot, only the first period after the
+release was off (by 0.3 to 3.3%), and every period after the wait was within 0.01% (low range)
+and 0.02% (high range) of the last one. The start-up bench ramps the supply, takes the final
+period from the last five periods before 60 us, and also prints the shortest CLK pulse and the
+end of the last pulse shorter than 40% of the final period. The supply-step and
 RANGE-toggle benches disturb a running clock at 4 us. `tools/measure.py` turns the saved CLK
 waveforms into frequency, duty cycle, swing, spread, settling and recovery times and the
 shortest pulse. The stability bench prints each OTA's smallest VDS above VDSsat over its input
@@ -263,31 +335,32 @@ outside CI (`make crossings`, `doc/crossings.rst`).
 
 ## CPU time
 
-The time of each bench in the same run, summed over its runs (each run on one core, eight
-at a time on eight cores, so these wall times are a little above the CPU time):
+The whole `.ci/run` of the fresh clone of d6a7baf (see Results), with the unit tests, the
+netlists, the model, the layouts, the extractions and all nine configurations, took 115.6
+CPU-minutes of user time and 1.0 of system time, 116.7 in all against the budget of 120, and
+20.0 minutes of wall time on eight cores with nothing else running. On two cores it would take
+about an hour. The builds, the tests and the whole-circuit configuration together took 97.3
+CPU-minutes (the configuration 935 s of wall time), the skew configuration 12.4 CPU-minutes, and
+the seven configurations of the blocks and the top together 5.9. The time of each bench of the whole-circuit configuration, summed over its runs
+(each run on one core, at most eight at a time, so these wall times are close to the CPU
+time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 23 min | 1.3 min |
-| current | 2 | 1 min | 0.7 min |
-| spread | 12 | 46 min | 4.9 min |
-| supply | 18 | 35 min | 2.8 min |
-| startup | 6 | 49 min | 10.3 min |
-| supply_step | 2 | 10 min | 5.2 min |
-| range_toggle | 2 | 19 min | 10.3 min |
-| stability, bias_startup (with 30 samples), rules | 42 | 10 min | 0.4 min |
+| frequency (with 30 mismatch samples) | 36 | 8.7 min | 0.3 min |
+| current | 2 | 0.6 min | 0.3 min |
+| spread | 12 | 17.1 min | 2.0 min |
+| supply | 18 | 15.6 min | 1.2 min |
+| startup | 6 | 20.5 min | 4.2 min |
+| supply_step | 2 | 4.4 min | 2.2 min |
+| range_toggle | 2 | 9.9 min | 5.4 min |
+| model | 6 | 14.2 min | 3.1 min |
+| stability, bias_startup (with 30 samples), rules | 42 | 5.6 min | 0.2 min |
 
-The whole `.ci/run` of that clone, with the unit tests, the netlists, the layouts, the
-extractions and all nine configurations, took 202.6 CPU-minutes of user time and 1.3 of system
-time, and 37.1 minutes of wall time on eight cores, with two RANGE-toggle runs of the crossings
-beside it for its first 14 minutes. A fresh clone of f25cffd (01:07 UTC, with nothing else on
-the machine, the same figures but for 0.002% on one toggle pulse) took 182.2 CPU-minutes of
-user time and 1.2 of system time, and 31.8 minutes of wall time. Of that, the whole-circuit
-sign-off took 150.4 CPU-minutes and 1477 s of wall time, the skew configuration 28.3
-CPU-minutes, and the seven configurations of the blocks and the top together about 3. This
-is far over the budget of 120 CPU-minutes, and it is listed in `signoff/pending`. With the OTA,
-iconst and ctat drawn, the whole-circuit decks carry 186 resistor strips, and one frequency deck
-took 30.7 s against 23.3 s with the bias blocks' schematics (Design failures, CPU time with
-every block extracted). On two cores the whole run would take about 95 minutes of wall time,
-close to CI's limit of 120 minutes.
+In each model run the bias deck takes about 13 s, the five ring runs 30 to 60 s and the five
+whole-circuit runs 60 to 115 s. The CPU time came down from 182.2 CPU-minutes in the fresh
+clone of f25cffd by reducing the extractions as LVS does (Design failures, CPU time with every
+block extracted), by simulating the top's flat extraction instead of each block's with
+estimated wires, and by a shorter settling time in the high range (Testbenches). The margin
+to the budget is small, and earlier fresh-clone runs of one commit differed by up to 3%.
 `.ci/run` prints the wall time of each configuration and the CPU time used so far.
