@@ -62,6 +62,17 @@ def save(figure, out, name):
     plt.close(figure)
 
 
+def ranges(figure, axes, xlabel, ylabel, note, legend=7, columns=1):
+    """Titles, labels and the legend of a low-range and high-range pair of axes."""
+    for high, axis in enumerate(axes):
+        axis.set_title(RANGE_NAMES[high])
+        axis.set_xlabel(xlabel)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel(ylabel)
+    axes[1].legend(fontsize=legend, ncol=columns)
+    figure.suptitle(note, fontsize=8)
+
+
 def frequency_temperature(run, records, out):
     """Extracted circuit (spread bench) and the model's 1 C sweep at both supply ends."""
     sweep = list(csv.DictReader(line for line in open(records / "model_sweep.csv")
@@ -81,14 +92,9 @@ def frequency_temperature(run, records, out):
         axis.plot([float(row["temp"]) for row in part], [float(row["freq_mhz"]) for row in part],
                   "-" if where["vdd"] < 3 else "--", color=COLOURS[where["corner"]], lw=1,
                   label=f"{where['corner']} {where['vdd']:g} V")
-    for high, axis in enumerate(axes):
-        axis.set_title(RANGE_NAMES[high])
-        axis.set_xlabel("temperature (C)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("CLK frequency (MHz)")
-    axes[1].legend(fontsize=7, ncol=2)
-    figure.suptitle("marks: extracted layout (spread bench; circles 2.7 V, squares 3.6 V); "
-                    "lines: fitted model", fontsize=8)
+    ranges(figure, axes, "temperature (C)", "CLK frequency (MHz)",
+           "marks: extracted layout (spread bench; circles 2.7 V, squares 3.6 V); "
+           "lines: fitted model", columns=2)
     save(figure, out, "frequency_temperature")
 
 
@@ -102,16 +108,12 @@ def frequency_supply(run, out):
         freqs = np.array([measure.clock(*measure.load(folder / f"clk_{supply:g}.txt"))["freq_mhz"]
                           for supply in supplies])
         middle = freqs[np.argmin(np.abs(np.array(supplies) - 3.15))]
-        axis.plot(supplies, (freqs / middle - 1) * 100, "o-", color=COLOURS[where["corner"]], ms=3, lw=1,
+        axis.plot(supplies, (freqs / middle - 1) * 100, "o-", color=COLOURS[where["corner"]],
+                  ms=3, lw=1,
                   alpha=0.4 + 0.3 * (where["temp"] + 40) / 125,
                   label=f"{where['corner']} {where['temp']:g} C")
-    for high, axis in enumerate(axes):
-        axis.set_title(RANGE_NAMES[high])
-        axis.set_xlabel("VDD (V)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("frequency change from 3.15 V (%)")
-    axes[1].legend(fontsize=6, ncol=3)
-    figure.suptitle("extracted layout (supply bench)", fontsize=8)
+    ranges(figure, axes, "VDD (V)", "frequency change from 3.15 V (%)",
+           "extracted layout (supply bench)", legend=6, columns=3)
     save(figure, out, "frequency_supply")
 
 
@@ -186,14 +188,9 @@ def supply_current(run, out):
         axis.plot(rows[:, 0], rows[:, 2], "o", color=COLOURS[where["corner"]], ms=4, mfc="none")
         axis.plot(rows[:, 0], rows[:, 4], "-", color=COLOURS[where["corner"]], lw=1,
                   label=where["corner"])
-    for high, axis in enumerate(axes):
-        axis.set_title(RANGE_NAMES[high])
-        axis.set_xlabel("temperature (C)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("average supply current (uA)")
-    axes[1].legend(fontsize=7)
-    figure.suptitle("at each corner's own supply, 50 fF load; marks: extracted layout, lines: "
-                    "fitted model (model bench)", fontsize=8)
+    ranges(figure, axes, "temperature (C)", "average supply current (uA)",
+           "at each corner's own supply, 50 fF load; marks: extracted layout, lines: "
+           "fitted model (model bench)")
     save(figure, out, "supply_current")
 
 
