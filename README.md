@@ -183,7 +183,7 @@ extracted netlist at tt, ss_cold and ff_hot.
 | Block | Matching | Row of its own (extracted, worst corner, same run) |
 |---|---|---|
 | OTA | input pair in 2u/12.5u fingers in the order MP1 MP2 MP2 MP1 and loads in 1u/25u fingers in the order MN1 MN2 MN2 MN1, each about one centroid with a dummy at each end, bias and tail units beside the pair, RZ in 50 strips of 64 um in series, CC over the PMOS row | open-loop DC gain at the CTAT loop's bias and levels, 121.2 dB at ff_hot (at least 80 dB) |
-| iconst | 36 npn13G2 in a 6 by 6 common centroid with Q1 in the middle and a ring of 28 dummies, R2a and R2b interleaved in 300 um rppd units about R1's three, branch pairs and master units interdigitated in one row with two dummies at each end | temperature coefficient of one master unit's current, -17.7 ppm/K at ff_hot and +9.2 ppm/K at ss_cold (-200 to +200 ppm/K) |
+| iconst | 36 npn13G2 in a 6 by 6 common centroid with Q1 in the middle and a ring of 28 dummies, R2a and R2b interleaved in 300 um rppd units about R1's three, branch pairs and master units interdigitated in one row with two dummies at each end | temperature coefficient of one master unit's current, -18.3 ppm/K at ff_hot and +8.8 ppm/K at ss_cold (-200 to +200 ppm/K) |
 | ctat | ten 2u/25u master units in one row with a dummy at each end, R3 in 25 strips with a dummy strip at each end, MX3 in two 100 um fingers in a well of its own on VX | CTAT current's temperature slope, -6234 ppm/K at ss_cold and -8739 ppm/K at ff_hot (-10400 to -4600 ppm/K) |
 | mirror | 43 units of 2u/25u in one row, constant and CTAT units of both ranges interleaved about one centroid, two dummies at each end, cascodes in a row of their own | high over low range current, 3.9981 at ff_hot (3.92 to 4.08) |
 | ring | five identical stages in a row, node tracks of equal length, each node capacitor beside its stage | ring supply at 0.9 uA, 0.471 V at ff_hot and 0.720 V at ss_cold (0.4 to 0.8 V) |
