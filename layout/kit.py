@@ -1,11 +1,20 @@
 # the kit's PCells in a plain KLayout session, and the GDS and picture a layout script writes
 import os
 import sys
+from pathlib import Path
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+
+def schematic(cell):
+    """The cell's xschem netlist, which make builds before the layout."""
+    path = Path(__file__).resolve().parents[1] / "build" / "schematic" / f"{cell}.spice"
+    if not path.is_file():
+        sys.exit(f"{path} is missing: make builds it from xschem/{cell}.sch")
+    return path.read_text()
 
 
 def new_layout(cell):

@@ -1,9 +1,8 @@
 # kumosc_mirror layout, placed from the kit's PCells
 import re
 import sys
-from pathlib import Path
 
-from kit import Sheet, finish, new_layout, pya
+from kit import Sheet, finish, new_layout, pya, schematic
 
 layout, top = new_layout("kumosc_mirror")
 LAYERS = {
@@ -48,16 +47,15 @@ def stub_to_track(net, x, y):
 
 
 # unit nets from the schematic's netlist, so a unit rewired there is rewired here too
-NETLIST = Path(__file__).resolve().parents[1] / "build" / "schematic" / "kumosc_mirror.spice"
 UNITS = {match.group(1): (match.group(2), match.group(3)) for match in re.finditer(
     r"^X(M\w+) (\w+) (\w+) \w+ \w+ sg13_hv_pmos w=2u l=25u ng=1 m=1$",
-    NETLIST.read_text(), re.M)}
+    schematic("kumosc_mirror"), re.M)}
 
 
 def unit_nets(name):
     """Drain and gate of a 2u/25u unit of the schematic."""
     if name not in UNITS:
-        sys.exit(f"kumosc_mirror: no 2u/25u unit {name} in {NETLIST}")
+        sys.exit(f"kumosc_mirror: no 2u/25u unit {name} in the schematic's netlist")
     return UNITS[name]
 
 

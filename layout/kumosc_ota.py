@@ -1,15 +1,11 @@
 # kumosc_ota layout, placed from the kit's PCells: PMOS row, channel, NMOS row, RZ to the right
 import re
 import sys
-from pathlib import Path
 
-from kit import Sheet, finish, new_layout, pya
+from kit import Sheet, finish, new_layout, pya, schematic
 
 # RZ and CC are drawn at the sizes in the schematic's netlist, so a change there reaches the layout
-NETLIST = Path(__file__).resolve().parents[1] / "build" / "schematic" / "kumosc_ota.spice"
-if not NETLIST.is_file():
-    sys.exit(f"{NETLIST} is missing: make builds it from xschem/kumosc_ota.sch")
-DEVICES = NETLIST.read_text()
+DEVICES = schematic("kumosc_ota")
 MICRONS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
 
 
