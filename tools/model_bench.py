@@ -101,19 +101,19 @@ def ring_points(bias, vdd):
 
 def ring_runs(folder, header, netlist, vdd, high, points):
     """Frequency, mean VRING and restorer supply current of the ring on each fed current."""
-    # the steady benches' settling and window (benches/start.spice), the window stretched for
-    # the points fed below the 27 C feed
-    settle = 1.5e-6 - high * 0.8e-6
+    # the steady benches' settling and window, the window stretched for the points fed below
+    # the 27 C feed
     nominal = points[RING_TEMPS.index(27.0)][1]
     control = ["set num_threads=1"]
     for index, (temp, feed, limit) in enumerate(points):
-        stop = settle + (1.9e-6 - high * 1.35e-6) * max(1.0, nominal / feed)
         control += [f"alterparam ifeed = {feed:.9g}", f"alterparam ilim = {limit:.9g}", "reset",
-                    f"option temp = {temp}", f"tran 2n {stop:.6g} {settle:.6g}",
+                    f"option temp = {temp}",
+                    f"let tstop = tsettle + twindow * {max(1.0, nominal / feed):.9g}",
+                    "tran 2n $&tstop $&tsettle",
                     f"wrdata ring_{index}.txt v(clk) v(vdd) v(vring) i(vsupply)"]
     text = opening(header, netlist, "model fit: ring and restorer on a fed current",
                    {"vdd": vdd, "range": high, "ifeed": points[0][1], "ilim": points[0][2]})
-    text += f".include {ROOT / 'benches/model_ring.spice'}\n"
+    text += f".include {ROOT / 'benches/model_ring.spice'}\n{timing()}\n"
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     spice(folder, "ring", text)
     rows = []
@@ -139,6 +139,15 @@ def mean(time, signal, start, end):
     return np.trapezoid(values, keep) / (end - start)
 
 
+def timing():
+    """The steady benches' tsettle and twindow (benches/start.spice)."""
+    lines = [line for line in (ROOT / "benches/start.spice").read_text().splitlines()
+             if line.startswith(".csparam ")]
+    if len(lines) != 2:
+        raise BenchError(f"benches/start.spice holds {len(lines)} .csparam lines, 2 expected")
+    return "\n".join(lines)
+
+
 def translated_start():
     """The steady benches' start, with hierarchical names as the top's flat extraction has them."""
     text = (ROOT / "benches/start.spice").read_text()
@@ -152,7 +161,7 @@ def fixture():
                      if not line.lower().startswith(".include cells/"))
 
 
-def steady(folder, name, body, vdd, high, files):
+def steady(folder, files):
     """Frequency and mean supply current at each temperature from wrdata files."""
     results = []
     for temp in TEMPS:
@@ -173,7 +182,7 @@ def circuit_runs(folder, header, netlist, vdd, high):
     text += fixture() + "\n" + translated_start() + "\nVsupply vsrc 0 {vdd}\n"
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     spice(folder, "circuit", text)
-    return steady(folder, "circuit", text, vdd, high, "circuit_{temp}.txt")
+    return steady(folder, "circuit_{temp}.txt")
 
 
 def model_runs(folder, params, vdd, high, freqs):
@@ -189,7 +198,7 @@ def model_runs(folder, params, vdd, high, freqs):
     text += "Cload clk 0 50f\n"
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     spice(folder, "model", text)
-    return steady(folder, "model", text, vdd, high, "model_{temp}.txt")
+    return steady(folder, "model_{temp}.txt")
 
 
 def main():
@@ -200,7 +209,7 @@ def main():
     (folder / "model_card.spice").write_text(model_fit.model_card(params) + "\n")
 
     circuit = circuit_runs(folder, header, netlist, vdd, high)
-    predicted, predicted_idd = model_fit.predict(params, np.array(TEMPS), vdd, high)
+    predicted, _ = model_fit.predict(params, np.array(TEMPS), vdd, high)
     model = model_runs(folder, params, vdd, high, predicted)
 
     # the compiled model must give the fit's own equations
