@@ -341,9 +341,9 @@ CPU-minutes of user time and 1.0 of system time, 116.7 in all against the budget
 20.0 minutes of wall time on eight cores with nothing else running. On two cores it would take
 about an hour. The builds, the tests and the whole-circuit configuration together took 97.3
 CPU-minutes (the configuration 935 s of wall time), the skew configuration 12.4 CPU-minutes, and
-the seven configurations of the blocks and the top together 5.9. The time of each bench of the whole-circuit configuration, summed over its runs
-(each run on one core, at most eight at a time, so these wall times are close to the CPU
-time):
+the seven configurations of the blocks and the top together 5.9. The time of each bench of the
+whole-circuit configuration, summed over its runs (each run on one core, at most eight at a
+time, so these wall times are close to the CPU time):
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
@@ -361,6 +361,18 @@ In each model run the bias deck takes about 13 s, the five ring runs 30 to 60 s 
 whole-circuit runs 60 to 115 s. The CPU time came down from 182.2 CPU-minutes in the fresh
 clone of f25cffd by reducing the extractions as LVS does (Design failures, CPU time with every
 block extracted), by simulating the top's flat extraction instead of each block's with
-estimated wires, and by a shorter settling time in the high range (Testbenches). The margin
-to the budget is small, and earlier fresh-clone runs of one commit differed by up to 3%.
+estimated wires, and by a shorter settling time in the high range (Testbenches).
+
+A second fresh-clone run, of 5f1b7d4 (04:32 to 04:54 UTC, nothing else running; the same
+circuits, benches and figures, every configuration SIGNOFF PASS), took 124.0 CPU-minutes of user
+time and 1.1 of system time, 125.0 in all, and 21.6 minutes of wall time. Its whole-circuit
+configuration took 982 s of wall time and 101.5 CPU-minutes with the builds and tests, and the
+skew configuration 15.8. The same work thus took 7% more CPU time in the second run, so the
+budget of 120 is not reliably met, and it is listed in `signoff/pending` (Design failures, CPU
+time between two runs of one design).
+
+Every transient and operating point of both runs finished: none of their run logs holds
+"timestep too small", an aborted run or a lost operating point. In each run, four bias start-up
+runs and the model bench's bias deck at ss_cold in the high range warned of a singular matrix at
+an operating point, at a noise node of one PMOS, and dynamic gmin stepping found the point.
 `.ci/run` prints the wall time of each configuration and the CPU time used so far.
