@@ -10,5 +10,5 @@ Vsupply vsrc 0 {vdd}
 * fs 2.7 V -40 C high range: no run of the 48 stopped, against none of 48 at the default, and
 * frequency moved by at most 0.015% and the duty cycle by at most 0.03 points. The start-up,
 * supply-step and RANGE-toggle runs keep the default: at 3e-14 C one RANGE toggle stopped with
-* "timestep too small" (Design failures, Charge floor of the truncation test).
+* "timestep too small" (Design failures, CPU time between two runs of one design).
 .options chgtol=3e-14
