@@ -173,22 +173,13 @@ def steady(folder, files):
     return np.array(results)
 
 
-def steady_rest():
-    """The steady benches' supply and options (benches/steady.spice) without its includes."""
-    text = (ROOT / "benches/steady.spice").read_text()
-    lines = [line for line in text.splitlines() if not line.lower().startswith(".include ")]
-    if not any(line.startswith("Vsupply ") for line in lines):
-        raise BenchError("benches/steady.spice holds no Vsupply line")
-    return "\n".join(lines)
-
-
 def circuit_runs(folder, header, netlist, vdd, high):
     control = ["set num_threads=1", "let tstop = tsettle + twindow"]
     for temp in TEMPS:
         control += ["reset", f"option temp = {temp}", "tran 2n $&tstop $&tsettle",
                     f"wrdata circuit_{int(temp)}.txt v(clk) v(vdd) i(vsupply)"]
     text = opening(header, netlist, "model bench: whole extracted circuit", {"vdd": vdd, "range": high})
-    text += fixture() + "\n" + translated_start() + "\n" + steady_rest() + "\n"
+    text += fixture() + "\n" + translated_start() + "\nVsupply vsrc 0 {vdd}\n"
     text += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     spice(folder, "circuit", text)
     return steady(folder, "circuit_{temp}.txt")
