@@ -32,7 +32,9 @@ crossings into a rail-to-rail clock. kumosc runs from 2.7 to 3.6 V over -40 to 8
 
 The figures below were printed by the whole sign-off in a fresh clone of commit d6a7baf with an
 empty HOME on 2026-12-26 (`.ci/run`, 03:59 to 04:19 UTC, nothing else running), in which every
-configuration ended in SIGNOFF PASS. The whole-circuit benches simulate the flat extraction of
+configuration ended in SIGNOFF PASS. A fresh-clone run of d061187 (07:38 to 07:59 UTC), with the
+same circuits, benches and tolerances, printed the same figures to the digits given here, and
+every configuration again ended in SIGNOFF PASS. The whole-circuit benches simulate the flat extraction of
 the drawn top, so every block and every wire between blocks is extracted; the stability, bias
 start-up and model benches simulate each block's own extraction. `doc/datasheet.md` gives
 every row with its corner, the operating conditions and the curves.
@@ -335,44 +337,57 @@ outside CI (`make crossings`, `doc/crossings.rst`).
 
 ## CPU time
 
-The whole `.ci/run` of the fresh clone of d6a7baf (see Results), with the unit tests, the
-netlists, the model, the layouts, the extractions and all nine configurations, took 115.6
-CPU-minutes of user time and 1.0 of system time, 116.7 in all against the budget of 120, and
-20.0 minutes of wall time on eight cores with nothing else running. On two cores it would take
-about an hour. The builds, the tests and the whole-circuit configuration together took 97.3
-CPU-minutes (the configuration 935 s of wall time), the skew configuration 12.4 CPU-minutes, and
-the seven configurations of the blocks and the top together 5.9. The time of each bench of the
-whole-circuit configuration, summed over its runs (each run on one core, at most eight at a
-time, so these wall times are close to the CPU time):
+The whole `.ci/run` is budgeted at 120 CPU-minutes (user and system time as it prints them), and
+that budget is not reliably met; it stays listed in `signoff/pending`. Three fresh-clone runs with
+an empty HOME, nothing else running and the same circuits, benches, tolerances and figures, each
+with every configuration in SIGNOFF PASS, took (the three parts in CPU-minutes of user time):
 
-| Bench | Runs | Time | Longest run |
-|---|---|---|---|
-| frequency (with 30 mismatch samples) | 36 | 8.7 min | 0.3 min |
-| current | 2 | 0.6 min | 0.3 min |
-| spread | 12 | 17.1 min | 2.0 min |
-| supply | 18 | 15.6 min | 1.2 min |
-| startup | 6 | 20.5 min | 4.2 min |
-| supply_step | 2 | 4.4 min | 2.2 min |
-| range_toggle | 2 | 9.9 min | 5.4 min |
-| model | 6 | 14.2 min | 3.1 min |
-| stability, bias_startup (with 30 samples), rules | 42 | 5.6 min | 0.2 min |
+| Run | Whole `.ci/run` | Builds, tests and whole-circuit configuration | Skew configuration | Blocks and top | Wall time |
+|---|---|---|---|---|---|
+| d6a7baf, 03:59 to 04:19 UTC | 116.7 CPU-min | 97.3 | 12.4 | 5.9 | 20.0 min |
+| 5f1b7d4, 04:32 to 04:54 UTC | 125.0 CPU-min | 101.5 | 15.8 | 6.7 | 21.6 min |
+| d061187, 07:38 to 07:59 UTC | 121.6 CPU-min | 102.8 | 12.4 | 5.4 | 20.7 min |
 
-In each model run the bias deck takes about 13 s, the five ring runs 30 to 60 s and the five
-whole-circuit runs 60 to 115 s. The CPU time came down from 182.2 CPU-minutes in the fresh
-clone of f25cffd by reducing the extractions as LVS does (Design failures, CPU time with every
-block extracted), by simulating the top's flat extraction instead of each block's with
-estimated wires, and by a shorter settling time in the high range (Testbenches).
+On two cores a run would take about an hour. The time of each bench of the whole-circuit
+configuration, summed over its runs (each run on one core, at most eight at a time, so these
+wall times are close to the CPU time), in the runs of d6a7baf and d061187:
 
-A second fresh-clone run, of 5f1b7d4 (04:32 to 04:54 UTC, nothing else running; the same
-circuits, benches and figures, every configuration SIGNOFF PASS), took 124.0 CPU-minutes of user
-time and 1.1 of system time, 125.0 in all, and 21.6 minutes of wall time. Its whole-circuit
-configuration took 982 s of wall time and 101.5 CPU-minutes with the builds and tests, and the
-skew configuration 15.8. The same work thus took 7% more CPU time in the second run, so the
-budget of 120 is not reliably met, and it is listed in `signoff/pending` (Design failures, CPU
-time between two runs of one design).
+| Bench | Runs | d6a7baf | d061187 | Longest run |
+|---|---|---|---|---|
+| frequency (with 30 mismatch samples) | 36 | 8.7 min | 9.3 min | 0.3 min |
+| current | 2 | 0.6 min | 0.6 min | 0.3 min |
+| spread | 12 | 17.1 min | 18.3 min | 2.1 min |
+| supply | 18 | 15.6 min | 16.6 min | 1.3 min |
+| startup | 6 | 20.5 min | 22.7 min | 4.7 min |
+| supply_step | 2 | 4.4 min | 4.5 min | 2.3 min |
+| range_toggle | 2 | 9.9 min | 9.9 min | 5.3 min |
+| model | 6 | 14.2 min | 14.7 min | 3.1 min |
+| stability, bias_startup (with 30 samples), rules | 42 | 5.6 min | 5.3 min | 0.2 min |
 
-Every transient and operating point of both runs finished: none of their run logs holds
+In each model run of d061187 the bias deck took 14 to 16 s, the five ring runs 33 to 59 s and
+the five whole-circuit runs 66 to 116 s. The CPU time came down from 182.2 CPU-minutes in the fresh clone
+of f25cffd by reducing the extractions as LVS does (Design failures, CPU time with every block
+extracted), by simulating the top's flat extraction instead of each block's with estimated
+wires, and by a shorter settling time in the high range (Testbenches). Since d061187, `.ci/run`
+runs numpy with one thread, which saves about 0.7 s of CPU time in each of the hundred-odd
+measurement scripts; that run includes it.
+
+The spread between runs is the machine's: the same decks took 14 to 19% more CPU time per
+Newton iteration in one batch than in another half an hour earlier. The time goes into the PSP
+model's evaluation, about 300 time points for each edge of the restorer and the output, and
+the 2 ns step cap between edges. Of the levers we measured, only the truncation test's charge
+floor saved much: at 3e-14 C instead of the default 1e-14 C the steady benches took 19 to 25%
+fewer Newton iterations, and a fresh-clone run of cb7e307 with it took 107.2 CPU-minutes. But
+longer runs at tt and -40 C then stopped with "timestep too small" at the restorer's B edge (3
+of 16 runs of 40 us, one start-up and one RANGE toggle), and at 2e-14 C one of 24 ring runs
+did, so the sign-off keeps the default and 91b88a8 reverts the trial (Design failures, Charge
+floor of the truncation test). A looser ``trtol``, a coarser step cap, a higher ``abstol`` and
+coupling capacitors moved to ground saved nothing steady.
+
+Every transient and operating point of the three runs finished: none of their run logs holds
 "timestep too small", an aborted run or a lost operating point. In each run, four bias start-up
 runs and the model bench's bias deck at ss_cold in the high range warned of a singular matrix at
-an operating point, at a noise node of one PMOS, and dynamic gmin stepping found the point.
+an operating point, at a noise node of one PMOS, and dynamic gmin stepping found the point; in
+the run of d061187 so did the OTA block's own bench at tt (at an extracted node of the OTA) and
+the stability run at ff_hot of the planted OTA fault.
 `.ci/run` prints the wall time of each configuration and the CPU time used so far.

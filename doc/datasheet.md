@@ -11,7 +11,11 @@ sg13_hv MOS, npn13G2, rppd and cap_cmim devices of the IHP SG13G2 PDK, on 497.3 
 Every figure in this datasheet comes from simulations of the extracted layout (all blocks and
 the wires between them) at the corners named, unless it says it comes from the behavioural
 model. The figures were printed by the fresh-clone `.ci/run` of commit d6a7baf with an empty
-HOME on 2026-12-26 (03:59 to 04:19 UTC), in which every configuration ended in SIGNOFF PASS.
+HOME on 2026-12-26 (03:59 to 04:19 UTC), in which every configuration ended in SIGNOFF PASS. The
+fresh-clone run of d061187 (07:38 to 07:59 UTC), with the same circuits, benches and tolerances,
+printed the same figures to the digits given here in the table of rows, the table of corners and
+the start-up, supply-step and RANGE-toggle figures of the section on use. The model records come
+from their own run, named where they are given.
 
 ## Block diagram and pins
 
