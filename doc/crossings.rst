@@ -7,9 +7,13 @@ crossings, so we run each block's shortest bench once at four more of them with
 ``make crossings`` (``signoff/crossings/kumosc_crossings.toml``, not part of CI). The bias
 blocks are judged by the stability and bias start-up benches, the mirror, ring and restorer
 by the frequency bench in both ranges, the whole circuit by the spread bench in both ranges at
-both supply ends, and the mirror's cascode bias by the RANGE toggle at slow and cold. Every
-block is simulated from its own extraction, with the wire loads between blocks from the drawn
-top. The figures are from the run of 2026-12-26 started at 00:11 UTC on commit fe0215f.
+both supply ends, and the mirror's cascode bias by the RANGE toggle at slow and cold. The
+whole-circuit benches simulate the flat extraction of the drawn top, and the bias benches each
+block's own extraction (``tools/netlists.py`` on the run's folders). The figures are from the
+run of 2026-12-26 started at 08:03 UTC on commit 3703588 (8.5 minutes of wall time, 41.0
+CPU-minutes on eight cores), which ended in SIGNOFF PASS with no transient stopped. An earlier
+run, on fe0215f with each block's own extraction and estimated wires between them, gave
+duty cycles within 0.2 points and spreads within 0.05 points of these.
 
 .. list-table::
    :header-rows: 1
@@ -21,32 +25,32 @@ top. The figures are from the run of 2026-12-26 started at 00:11 UTC on commit f
      - Gain margin, CTAT loop
      - Bias start-up at -40 and 85 C
    * - ss, 2.7 V, -40 C, slow passives
-     - 51.7%, 51.8%
+     - 51.6%, 51.6%
      - 0.849 MHz
      - 69.1 deg, 14.3 dB
      - 15.8 dB
      - 37.2 us, 48.7 us
    * - ff, 2.7 V, 85 C, fast passives
-     - 52.2%, 52.2%
-     - 1.231 MHz
-     - 55.2 deg, 22.7 dB
+     - 52.1%, 52.1%
+     - 1.232 MHz
+     - 55.1 deg, 22.7 dB
      - 20.1 dB
-     - 30.3 us, 49.4 us
+     - 30.3 us, 49.3 us
    * - ss transistors, fast passives and npn13G2, 3.3 V
-     - 52.6%, 52.6%
-     - 1.063 MHz
-     - 57.3 deg, 20.6 dB
+     - 52.5%, 52.4%
+     - 1.064 MHz
+     - 57.3 deg, 20.5 dB
      - 18.5 dB
-     - 31.1 us, 40.4 us
+     - 31.1 us, 40.3 us
    * - ff transistors, slow passives and npn13G2, 3.3 V
-     - 51.8%, 51.7%
+     - 51.7%, 51.6%
      - 0.971 MHz
-     - 65.7 deg, 16.9 dB
+     - 65.7 deg, 16.8 dB
      - 17.1 dB
-     - 44.0 us, 45.5 us
+     - 43.8 us, 45.5 us
 
 The CTAT loop's phase margin was at least 94.4 deg, the largest npn13G2 VCE 0.72 V and the
-swing 100% everywhere. The bias start-up at fast and hot, low supply, 49.4 us, is within 0.7 us
+swing 100% everywhere. The bias start-up at fast and hot, low supply, 49.3 us, is within 0.7 us
 of its 50 us limit, and at slow and cold it is 48.7 us.
 
 The spread over -40, -10, 27, 55 and 85 C (low range and high range, at 2.7 and 3.6 V):
@@ -58,29 +62,28 @@ The spread over -40, -10, 27, 55 and 85 C (low range and high range, at 2.7 and 
      - Low range, 2.7 and 3.6 V
      - High range, 2.7 and 3.6 V
    * - ss, -40 C corner models, slow passives
-     - 2.44%, 2.40%
-     - 2.10%, 2.04%
+     - 2.46%, 2.43%
+     - 2.12%, 2.07%
    * - ff, 85 C corner models, fast passives
-     - 1.07%, 1.13%
-     - 1.96%, 2.02%
+     - 1.04%, 1.10%
+     - 1.92%, 1.99%
    * - ss transistors, fast passives and npn13G2
-     - 3.14%, 3.11%
-     - 2.83%, 2.77%
+     - 3.18%, 3.15%
+     - 2.85%, 2.80%
    * - ff transistors, slow passives and npn13G2
-     - 2.06%, 2.12%
-     - 3.00%, 3.07%
+     - 2.03%, 2.09%
+     - 2.97%, 3.04%
 
-The worst is 3.14% (slow transistors against fast passives, low range, 2.7 V, -252 ppm/K),
-above the worst of the sign-off corners (2.43% at ss_cold), and the duty cycle stayed between
-50.4% and 53.1% at every one of these 80 points.
+The worst is 3.18% (slow transistors against fast passives, low range, 2.7 V, -255 ppm/K),
+above the worst of the sign-off corners (2.46% at ss_cold), and the duty cycle stayed between
+50.3% and 53.0% at every one of these 80 points.
 
 The RANGE toggle at slow and cold (ss, 2.7 V, -40 C, slow passives) checks the mirror's cascode
 bias stack where it has least headroom. The toggle is at 5 us there, because the slow
 low-range clock gives only two periods before 4 us and the bench needs three. From low to high
-the shortest CLK pulse was 47.4% of the shorter period and the clock settled within 2% in
-20.2 us, and from high to low 48.2% and 10.5 us (limits 40% and 25 us). These two come from a ``signoff sim`` of the toggle bench at 00:41 UTC,
-on fe0215f with the toggle time made a parameter of the bench, because the first run's toggle at
-4 us left the low-to-high run unmeasured.
+the shortest CLK pulse was 47.5% of the shorter period and the clock settled within 2% in
+20.2 us, and from high to low 48.4% and 10.5 us (limits 40% and 25 us). The toggle time is the
+bench's ``tevent`` parameter, set to 5 us for this crossing in its configuration.
 
 One row was missed at first. With fast transistors against slow passives at 85 C the bias
 currents took 52.1 us to settle within 1% after the 10 us ramp (limit 50 us), and 51.3 us in
