@@ -378,10 +378,11 @@ model's evaluation, about 300 time points for each edge of the restorer and the 
 the 2 ns step cap between edges. Of the levers we measured, only the truncation test's charge
 floor saved much: at 3e-14 C instead of the default 1e-14 C the steady benches took 19 to 25%
 fewer Newton iterations, and a fresh-clone run of cb7e307 with it took 107.2 CPU-minutes. But
-longer runs at tt and -40 C then stopped with "timestep too small" at the restorer's B edge (3
-of 16 runs of 40 us, one start-up and one RANGE toggle), and at 2e-14 C one of 24 ring runs
-did, so the sign-off keeps the default and 91b88a8 reverts the trial (Design failures, Charge
-floor of the truncation test). A looser ``trtol``, a coarser step cap, a higher ``abstol`` and
+longer runs at tt and -40 C then stopped with "timestep too small" (2 of 8 runs of 40 us, 1 of
+8 more with a smaller gmin, one start-up and one RANGE toggle; the two stops whose waveforms we
+saved sat at a falling edge of the restorer's B side), and at 2e-14 C one of 24 ring runs did, so the sign-off keeps the default and 91b88a8 reverts the trial (Design failures, Charge
+floor of the truncation test). The trapezoidal rule saved as much, but 2 of 6 RANGE toggles at
+tt and -40 C stopped with it. A looser `trtol`, a coarser step cap, a higher `abstol` and
 coupling capacitors moved to ground saved nothing steady.
 
 Every transient and operating point of the three runs finished: none of their run logs holds
