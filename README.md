@@ -32,9 +32,10 @@ crossings into a rail-to-rail clock. kumosc runs from 2.7 to 3.6 V over -40 to 8
 
 The figures below were printed by the whole sign-off in a fresh clone of commit d6a7baf with an
 empty HOME on 2026-12-26 (`.ci/run`, 03:59 to 04:19 UTC, nothing else running), in which every
-configuration ended in SIGNOFF PASS. A fresh-clone run of d061187 (07:38 to 07:59 UTC), with the
-same circuits, benches and tolerances, printed the same figures to the digits given here, and
-every configuration again ended in SIGNOFF PASS. The whole-circuit benches simulate the flat extraction of
+configuration ended in SIGNOFF PASS. Fresh-clone runs of d061187 (07:38 to 07:59 UTC) and b4a83c4
+(08:45 to 09:07 UTC), with the same circuits, benches and tolerances, printed the same figures
+to the digits given here (the two of them the same values.csv), and every configuration again
+ended in SIGNOFF PASS. The whole-circuit benches simulate the flat extraction of
 the drawn top, so every block and every wire between blocks is extracted; the stability, bias
 start-up and model benches simulate each block's own extraction. `doc/datasheet.md` gives
 every row with its corner, the operating conditions and the curves.
@@ -338,7 +339,7 @@ outside CI (`make crossings`, `doc/crossings.rst`).
 ## CPU time
 
 The whole `.ci/run` is budgeted at 120 CPU-minutes (user and system time as it prints them), and
-that budget is not reliably met; it stays listed in `signoff/pending`. Three fresh-clone runs with
+that budget is not reliably met; it stays listed in `signoff/pending`. Four fresh-clone runs with
 an empty HOME, nothing else running and the same circuits, benches, tolerances and figures, each
 with every configuration in SIGNOFF PASS, took (the three parts in CPU-minutes of user time):
 
@@ -347,6 +348,7 @@ with every configuration in SIGNOFF PASS, took (the three parts in CPU-minutes o
 | d6a7baf, 03:59 to 04:19 UTC | 116.7 CPU-min | 97.3 | 12.4 | 5.9 | 20.0 min |
 | 5f1b7d4, 04:32 to 04:54 UTC | 125.0 CPU-min | 101.5 | 15.8 | 6.7 | 21.6 min |
 | d061187, 07:38 to 07:59 UTC | 121.6 CPU-min | 102.8 | 12.4 | 5.4 | 20.7 min |
+| b4a83c4, 08:45 to 09:07 UTC | 123.5 CPU-min | 104.1 | 12.6 | 5.8 | 21.4 min |
 
 On two cores a run would take about an hour. The time of each bench of the whole-circuit
 configuration, summed over its runs (each run on one core, at most eight at a time, so these
@@ -385,7 +387,7 @@ floor of the truncation test). The trapezoidal rule saved as much, but 2 of 6 RA
 tt and -40 C stopped with it. A looser `trtol`, a coarser step cap, a higher `abstol` and
 coupling capacitors moved to ground saved nothing steady.
 
-Every transient and operating point of the three runs finished: none of their run logs holds
+Every transient and operating point of the four runs finished: none of their run logs holds
 "timestep too small", an aborted run or a lost operating point. In each run, four bias start-up
 runs and the model bench's bias deck at ss_cold in the high range warned of a singular matrix at
 an operating point, at a noise node of one PMOS, and dynamic gmin stepping found the point; in
