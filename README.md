@@ -382,8 +382,9 @@ floor saved much: at 3e-14 C instead of the default 1e-14 C the steady benches t
 fewer Newton iterations, and a fresh-clone run of cb7e307 with it took 107.2 CPU-minutes. But
 longer runs at tt and -40 C then stopped with "timestep too small" (2 of 8 runs of 40 us, 1 of
 8 more with a smaller gmin, one start-up and one RANGE toggle; the two stops whose waveforms we
-saved sat at a falling edge of the restorer's B side), and at 2e-14 C one of 24 ring runs did, so the sign-off keeps the default and 91b88a8 reverts the trial (Design failures, Charge
-floor of the truncation test). The trapezoidal rule saved as much, but 2 of 6 RANGE toggles at
+saved sat at a falling edge of the restorer's B side), and at 2e-14 C one of 24 ring runs did,
+so the sign-off keeps the default and 91b88a8 reverts the trial (Design failures, Charge floor of
+the truncation test). The trapezoidal rule saved as much, but 2 of 6 RANGE toggles at
 tt and -40 C stopped with it. A looser `trtol`, a coarser step cap, a higher `abstol` and
 coupling capacitors moved to ground saved nothing steady.
 
@@ -391,6 +392,7 @@ Every transient and operating point of the four runs finished: none of their run
 "timestep too small", an aborted run or a lost operating point. In each run, four bias start-up
 runs and the model bench's bias deck at ss_cold in the high range warned of a singular matrix at
 an operating point, at a noise node of one PMOS, and dynamic gmin stepping found the point; in
-the run of d061187 so did the OTA block's own bench at tt (at an extracted node of the OTA) and
-the stability run at ff_hot of the planted OTA fault.
+the runs of d061187 and b4a83c4 so did the OTA block's own bench at tt (at an extracted node of
+the OTA) and the stability run at ff_hot of the planted OTA fault, and no run of either, planted
+faults included, stopped or lost its operating point.
 `.ci/run` prints the wall time of each configuration and the CPU time used so far.
