@@ -264,3 +264,9 @@ temperatures.
      - lesser
      - Record both ranges at every crossing.
      - ``make crossings``, recorded in the crossings document.
+   * - 18
+     - 10 us ramp to 3.6 V, -40 C: short CLK pulses past 25 us; at ss, bias and clock
+       settle after 50 us.
+     - moderate
+     - None; datasheet advice names the 2.7 V ramp.
+     - Start-up benches at 3.6 V, outside sign-off.

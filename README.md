@@ -84,15 +84,16 @@ its side by the constant loop's phase margin, the mirror's CTAT unit on the cons
 by the low-range frequency, and the ring's range-finger drains left off their strap by the
 ring's LVS.
 
-The start-up bench's final frequency, from the last five periods before 60 us, was within 0.37%
-of the steady frequency of the spread bench at the same corner and temperature (ss_cold, 85 C,
-where the bias still moves in the last 10 us; within 0.26% at tt and 85 C and 0.21% at ff_hot
-and 85 C, and within 0.003% at -40 C). During start-up CLK gives short pulses: the shortest was
-22.9 ns (ff_hot, -40 C), and the last pulse shorter than 40% of the final period ended at most
-20.1 us after the ramp began (ss_cold, 85 C). The datasheet says from when CLK may clock logic.
-The mismatch draws depend on the devices in the netlist, since the kit draws a value for every
-MOS unit, cap_cmim and resistor strip, so the mismatch figure is not comparable sample by
-sample with runs on other netlists.
+The start-up bench ramps VDD from 0 to 2.7 V in 10 us. Its final frequency, from the last five
+periods before 60 us, was within 0.37% of the steady frequency of the spread bench at the same
+corner and temperature (ss_cold, 85 C, where the bias still moves in the last 10 us; within
+0.26% at tt and 85 C and 0.21% at ff_hot and 85 C, and within 0.003% at -40 C). During start-up
+on that ramp CLK gives short pulses: the shortest was 22.9 ns (ff_hot, -40 C), and the last
+pulse shorter than 40% of the final period ended at most 20.1 us after the ramp began (ss_cold,
+85 C). The datasheet says from when CLK may clock logic after this ramp, and where that advice
+fails on a ramp to 3.6 V. The mismatch draws depend on the devices in the netlist, since the kit
+draws a value for every MOS unit, cap_cmim and resistor strip, so the mismatch figure is not
+comparable sample by sample with runs on other netlists.
 
 ## Clock path
 
@@ -316,7 +317,8 @@ t = 0, wait 1.5 us (low range) or 0.7 us (high range), and measure one whole per
 like edges of either kind, which needs one and a half periods of record. In runs of 6 and 2.5
 us on the top's reduced extraction at tt, ss_cold and ff_hot, only the first period after the
 release was off (by 0.3 to 3.3%), and every period after the wait was within 0.01% (low range)
-and 0.02% (high range) of the last one. The start-up bench ramps the supply, takes the final
+and 0.02% (high range) of the last one. The start-up bench ramps the supply to 2.7 V
+in 10 us, takes the final
 period from the last five periods before 60 us, and also prints the shortest CLK pulse and the
 end of the last pulse shorter than 40% of the final period. The supply-step and
 RANGE-toggle benches disturb a running clock at 4 us. `tools/measure.py` turns the saved CLK

@@ -48,7 +48,7 @@ from their own run, named where they are given.
 | Junction temperature | -40 to 85 C |
 | CLK load | up to 50 fF |
 | RANGE | a CMOS logic level on the VDD rail (characterised through 1 kohm and 0.5 pF) |
-| Supply ramp | 0 to 2.7 V in 10 us or slower (the whole clock characterised at 10 us, the bias at 10 us and 1 ms) |
+| Supply ramp | 0 to 2.7 V in 10 us or slower. The start-up times were characterised on a ramp to 2.7 V: the whole clock at 10 us, the bias at 10 us and 1 ms (the bias with typical and fast transistors also to 3.3 and 3.6 V). A 10 us ramp to 3.6 V fails them at -40 C (Supply ramp and start-up; The clock before it has settled) |
 | Process corners | tt at 3.3 V and 27 C; ss with slow passives at 2.7 V and -40 C (ss_cold); ff with fast passives at 3.6 V and 85 C (ff_hot); each run over -40 to 85 C and both supply ends where the row says so |
 
 ## Characteristics
@@ -131,7 +131,8 @@ Frequency change from 3.15 V over the supply range (supply bench, extracted).
 
 ![Start-up](plots/startup.png)
 
-CLK through the 10 us supply ramp at each corner at -40 and 85 C (start-up bench, extracted).
+CLK through the 10 us supply ramp to 2.7 V at each corner at -40 and 85 C (start-up bench,
+extracted).
 
 ![Mismatch](plots/mismatch.png)
 
@@ -168,23 +169,28 @@ us after changing RANGE.
 The clock starts by itself from the supply ramp. With VDD ramped from 0 to 2.7 V in 10 us, CLK
 was within 2% of its final frequency 28.6 to 47.7 us after the ramp began at the three corners
 at -40 and 85 C, worst at ss_cold and 85 C (start-up bench, extracted). The bias blocks
-themselves settle within 1% in 48.7 us after a 10 us ramp, and by the end of a 1 ms ramp.
+themselves settle within 1% in 48.7 us after a 10 us ramp to 2.7 V, and by the end of a 1 ms
+ramp; after a 10 us ramp to 3.6 V with slow transistors at -40 C they take longer than 50 us
+(bias start-up bench at 3.6 V, blocks, run outside the sign-off for commit 789665d).
 Through a supply step from 3.6 to 2.7 V in 1 us at -40 C, no CLK pulse was shorter than 48.6% of
 the period, and the clock was back within 2% of its frequency 8.1 us after the step (supply-step
 bench, extracted).
 
 ### The clock before it has settled
 
-Before the bias has settled, CLK does not give a clean clock. CLK follows VDD up during the
-ramp, and when the ring first starts, at 16 to 19 us, it gives a burst of fast and uneven
-pulses. The shortest pulse was 22.9 ns (ff_hot, -40 C), 2.8% of the final period, and 32.4 ns at
-tt and -40 C. The last pulse shorter than 40% of the final period ended 16.9 to 20.1 us after
-the ramp began, worst at ss_cold and 85 C (start-up bench, extracted).
+Before the bias has settled, CLK does not give a clean clock. On a 10 us ramp to 2.7 V, CLK
+follows VDD up during the ramp, and when the ring first starts, at 16 to 19 us, it gives a burst
+of fast and uneven pulses. The shortest pulse was 22.9 ns (ff_hot, -40 C), 2.8% of the final
+period, and 32.4 ns at tt and -40 C. The last pulse shorter than 40% of the final period ended
+16.9 to 20.1 us after the ramp began, worst at ss_cold and 85 C (start-up bench, extracted).
 
 Logic clocked by CLK must therefore be held in reset for at least 25 us after the supply ramp
-begins, for example by the power-on reset, so that it never sees these pulses. These times hold
-for a ramp of 10 us; a slower ramp moves them later. A timer that counts CLK periods should
-start only after 50 us, when the frequency is within 2% of its final value at every corner.
+begins, for example by the power-on reset, so that it never sees these pulses. A timer that
+counts CLK periods should start only after 50 us, when the frequency is within 2% of its final
+value at every corner. These times hold for a 10 us ramp to 2.7 V. On a 10 us ramp to 3.6 V
+they fail at -40 C: with typical and slow transistors short pulses go on past 25 us, and with
+slow transistors the clock is not within 2% by 50 us (start-up bench at 3.6 V, extracted, run
+outside the sign-off for commit 789665d).
 
 ### Timers and the untrimmed spread
 
